@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile
+# Build, test and sign off figring
+# ==============================================================================
+
+PYTHON   ?= python3
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= tt
+
+.PHONY: setup test pytest signoff pending osc tables blocks crossings plots clean
+
+# ------------------------------------------------------------------------------
+# Set-up and the test command
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Main job and design runs
+# ------------------------------------------------------------------------------
+
+osc:
+	signoff sim signoff/figring.toml osc --corner $(CORNER)
+
+tables:
+	$(PYTHON) -m figring.tables --corner $(CORNER)
+
+blocks:
+	$(PYTHON) -m figring.spice benches/blocks/ring_bias.sp --corner $(CORNER)
+	$(PYTHON) -m figring.spice benches/blocks/dac.sp       --corner $(CORNER)
+	$(PYTHON) -m figring.spice benches/blocks/driver.sp    --corner $(CORNER)
+
+crossings:
+	for corner in ss_cold ff_cold ss_hot ff_hot; do \
+	  $(MAKE) --no-print-directory blocks CORNER=$$corner; \
+	done
+
+plots:
+	$(PYTHON) -m figring.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* ==============================================================================
+* macro.spice
+* Pin drives, package and antenna around figring
+* ==============================================================================
+
+.include ../cells/figring.spice
+.include antenna.spice
+
+* solver
+.option method=gear reltol=1e-4
+
+* settings
+.param vctl=0.8 code=32 held=0 ten=10n
+
+* supply through package
+VSUPPLY  VDD_BOARD  0          {vdd}
+RPKGVDD  VDD_BOARD  VDD_PKG    0.5
+LPKGVDD  VDD_PKG    VDD        1n
+RPKGVSS  0          VSS_PKG    0.5
+LPKGVSS  VSS_PKG    VSS        1n
+
+* tuning voltage
+VCTLSRC  VCTL_BOARD 0          {vctl}
+RCTL     VCTL_BOARD VCTL       10k
+CCTL     VCTL       0          1p
+
+* reference current drawn out of the pin
+IREFSRC  IREF       0          10u
+RREF     IREF       0          1meg
+CREF     IREF       0          0.2p
+
+* trim code, logic high at the supply
+VD0      D0_BOARD   0          {vdd*(floor(code/1)  - 2*floor(code/2))}
+VD1      D1_BOARD   0          {vdd*(floor(code/2)  - 2*floor(code/4))}
+VD2      D2_BOARD   0          {vdd*(floor(code/4)  - 2*floor(code/8))}
+VD3      D3_BOARD   0          {vdd*(floor(code/8)  - 2*floor(code/16))}
+VD4      D4_BOARD   0          {vdd*(floor(code/16) - 2*floor(code/32))}
+VD5      D5_BOARD   0          {vdd*(floor(code/32) - 2*floor(code/64))}
+RD0      D0_BOARD   D0         1k
+RD1      D1_BOARD   D1         1k
+RD2      D2_BOARD   D2         1k
+RD3      D3_BOARD   D3         1k
+RD4      D4_BOARD   D4         1k
+RD5      D5_BOARD   D5         1k
+
+* enable, held low until ten when held=1
+VENSRC   EN_BOARD   0          pwl(0 {vdd*(1-held)} {ten} {vdd*(1-held)} {ten+50p} {vdd})
+REN      EN_BOARD   EN         1k
+
+* macro and antenna
+XDUT     VDD VSS VCTL IREF D0 D1 D2 D3 D4 D5 EN OUT  figring
+XANT     OUT 0  figring_antenna

@@ -1,0 +1,87 @@
+# ==============================================================================
+# post.py
+# Figures from the waveforms that the decks write
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from figring import measure  # noqa: E402
+from figring.bench import SETTLE, figure, main  # noqa: E402
+
+LSB_SETTLE     = 3e-9
+SLOW_START     = 30e-9
+SLOW_CYCLES    = 10
+FINAL_START    = 250e-9
+FINAL_STOP     = 300e-9
+ENABLE         = 10e-9
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "nan"))
+
+
+def osc():
+    time, ring, supply = measure.read_wrdata(folder() / "osc.txt", columns=4)
+    window = measure.window_frequency(time, ring, vdd(), SETTLE, time[-1])
+    inside = (time >= window.start) & (time <= window.stop)
+    current = -np.trapezoid(supply[inside], time[inside]) / (window.stop - window.start)
+    print(f"{window.cycles} cycles from {window.start * 1e9:.3f} ns, halves {window.first_half / 1e9:.5f} "
+          f"and {window.second_half / 1e9:.5f} GHz")
+    figure("freq_ghz", window.ghz)
+    figure("pdc_mw", current * vdd() * 1e3)
+
+
+def range_():
+    time, ring = measure.read_wrdata(folder() / "range_low.txt")
+    low = measure.window_frequency(time, ring, vdd(), SLOW_START, time[-1], least_cycles=SLOW_CYCLES)
+    time, ring, isum = measure.read_wrdata(folder() / "range_high.txt", columns=4)
+    high = measure.window_frequency(time, ring, vdd(), SETTLE, time[-1])
+    print(f"slow window {low.cycles} cycles, fast window {high.cycles} cycles")
+    figure("v_isum_code63_v", isum[time >= SETTLE].mean())
+    figure("f_lowest_ghz", low.ghz)
+    figure("f_highest_ghz", high.ghz)
+
+
+def lsb():
+    frequencies = []
+    for code in range(64):
+        time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
+        frequencies.append(measure.window_frequency(time, ring, vdd(), LSB_SETTLE, time[-1]).frequency)
+    steps = np.diff(frequencies) / 1e6
+    for code, frequency in enumerate(frequencies):
+        step = f", step from code {code - 1} {steps[code - 1]:+.3f} MHz" if code else ""
+        print(f"code {code}: {frequency / 1e9:.5f} GHz{step}")
+    figure("step_max_mhz", steps.max())
+    figure("step_min_mhz", steps.min())
+    figure("f_code0_ghz", frequencies[0] / 1e9)
+    figure("f_code63_ghz", frequencies[-1] / 1e9)
+
+
+def startup():
+    time, ring = measure.read_wrdata(folder() / "startup.txt")
+    settle = measure.settle_time(time, ring, vdd(), ENABLE, FINAL_START, FINAL_STOP)
+    final = measure.window_frequency(time, ring, vdd(), FINAL_START, FINAL_STOP)
+    figure("final_ghz", final.ghz)
+    figure("settle_ns", settle * 1e9)
+
+
+BENCHES = {"osc": osc, "range": range_, "lsb": lsb, "startup": startup}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print(f"Error: usage: post.py {{{','.join(BENCHES)}}}")
+        sys.exit(2)
+    if not vdd() > 0:
+        print("Error: $SIGNOFF_VDD is not set")
+        sys.exit(2)
+    main(BENCHES[sys.argv[1]])

@@ -1,0 +1,29 @@
+# ==============================================================================
+# pushing.py
+# Supply pushing after the production trim
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from figring import bench  # noqa: E402
+
+LOW_VDD   = 1.14
+HIGH_VDD  = 1.26
+
+
+def pushing():
+    macro = bench.Macro()
+    code, _ = macro.trim(temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)
+    low = macro.frequencies([code], 0.8, vdd=LOW_VDD, name="low")[code]
+    high = macro.frequencies([code], 0.8, vdd=HIGH_VDD, name="high")[code]
+    bench.figure("trim_code", code)
+    bench.figure("f_low_supply_ghz", low)
+    bench.figure("f_high_supply_ghz", high)
+    bench.figure("pushing_ghz_per_v", abs(high - low) / (HIGH_VDD - LOW_VDD))
+
+
+if __name__ == "__main__":
+    bench.main(pushing)

@@ -1,0 +1,65 @@
+# ==============================================================================
+# trimmed.py
+# Centring, output power, harmonics and DC power after trim
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from figring import bench, measure  # noqa: E402
+
+SWEEP_VCTL  = (0.5, 0.65, 0.8, 0.95, 1.1)
+BAND_GHZ    = (3.75, 4.0, 4.25)
+PERIODS     = 24
+
+# The coupling node settles with a time constant near 10 ns at ss, 105 C, so power runs are long.
+POWER_STOP  = 40e-9
+
+
+def vctl_for(frequency, sweep):
+    """V_CTL that gives this frequency, by monotone interpolation of the sweep."""
+    volts = np.array([vctl for vctl, _ in sweep])
+    ghz = np.array([value for _, value in sweep])
+    if np.any(np.diff(ghz) <= 0):
+        raise bench.BenchError(f"frequency does not rise with V_CTL: {sweep}")
+    if not ghz[0] <= frequency <= ghz[-1]:
+        raise bench.BenchError(f"{frequency} GHz is outside the V_CTL range, {ghz[0]:.4f} to {ghz[-1]:.4f} GHz")
+    return float(np.interp(frequency, ghz, volts))
+
+
+def output(run, vdd):
+    frequency = bench.window(run, vdd).frequency
+    first, second, third = measure.harmonics(run.time, run.out, frequency, PERIODS)
+    stop = run.time[-1]
+    inside = run.time >= stop - PERIODS / frequency
+    supply = -np.trapezoid(run.supply[inside], run.time[inside]) / (run.time[inside][-1] - run.time[inside][0])
+    return frequency / 1e9, measure.power_dbm(first), measure.rejection_db(first, second), \
+        measure.rejection_db(first, third), supply * vdd * 1e3
+
+
+def trimmed():
+    macro = bench.Macro()
+    code, measured = macro.trim()
+    runs = macro.run([bench.Setting(code, vctl) for vctl in SWEEP_VCTL], name="sweep")
+    sweep = [(one.setting.vctl, bench.window(one, macro.vdd).ghz) for one in runs]
+    bench.say("V_CTL sweep: " + ", ".join(f"{vctl}:{ghz:.4f}" for vctl, ghz in sweep) + " GHz")
+    settings = [bench.Setting(code, round(vctl_for(ghz, sweep), 5)) for ghz in BAND_GHZ]
+    results = [output(one, macro.vdd) for one in macro.run(settings, stop=POWER_STOP, name="band")]
+    for (ghz, pout, second, third, pdc), setting in zip(results, settings):
+        bench.say(f"V_CTL {setting.vctl:.4f} V: {ghz:.4f} GHz, {pout:.2f} dBm, H2 {second:.1f} dB, "
+                  f"H3 {third:.1f} dB, {pdc:.3f} mW")
+    bench.figure("trim_code", code)
+    bench.figure("f_centre_ghz", measured[code])
+    bench.figure("pout_min_dbm", min(result[1] for result in results))
+    bench.figure("pout_max_dbm", max(result[1] for result in results))
+    bench.figure("h2_rejection_db", min(result[2] for result in results))
+    bench.figure("h3_rejection_db", min(result[3] for result in results))
+    bench.figure("pdc_mw", results[-1][4])
+
+
+if __name__ == "__main__":
+    bench.main(trimmed)

@@ -1,0 +1,109 @@
+.. ==============================================================================
+.. design_review.rst
+.. Plan review findings and what covers them
+.. ==============================================================================
+
+figring design review
+=====================
+
+1. Findings
+-----------
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. Each finding below keeps its failing case, severity, fix and the test or run
+that now covers it. A case whose cover does not exist yet says so and stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The ring period is near a/I_B + 1/f_u, so one current unit moves the frequency most
+       where I_B is smallest; a 2 GHz range with a unit of IREF/32 gives 67 to 90 MHz a code
+       at code 0 of ss_cold.
+     - high
+     - Unit current chosen after the first cut measured a, f_u and the spread; step budget
+       50 MHz at code 0 of the slowest corner.
+     - Bench lsb at every corner and in ten mismatch samples, with the step of every code
+       printed in its log (rows lsb_step, lsb_monotonic and their mismatch rows).
+   * - R2
+     - A trim search that picks only among measured codes returns code 32 (4.12 GHz) where
+       code 29 (4.015 GHz) lies between coarse codes.
+     - high
+     - Two passes in ``figring.trim``: interpolate from coarse codes, measure that code and
+       both neighbours, pick among all. Malformed values, codes outside 0 to 63, repeated
+       codes, falling frequencies and a target outside the span are refused.
+     - ``tests/test_trim.py`` (the case above returns 29, garbled input, ties in both
+       orders). Row trim_centre on the schematic through bench trimmed. The same row on the
+       extracted core waits for the core layout.
+   * - R3
+     - A ring started at its balance point needs 8 to 35 ns to reach full swing, so a short
+       window measures a ring that has not started.
+     - high
+     - Every run starts from an operating point with the ring node held low, or with EN
+       rising from the held state. A window counts only with eight full-swing cycles whose
+       halves agree within 1 MHz.
+     - ``figring.measure.window_frequency`` in every bench, with ``tests/test_measure.py``.
+       Bench startup at every corner at V_CTL 0.5 and 1.1 V (row settle).
+   * - R4
+     - At ss and -40 C with V_CTL 0.5 V, I_CTL is a few nA, so code 0 runs at a few MHz
+       and a GHz window sees no cycle.
+     - medium
+     - Four DAC floor units stay on. The range deck runs the slow point for 150 ns and needs
+       ten of its own periods.
+     - Bench range at ss_cold, which prints the cycle count of each window (row range_low).
+   * - R5
+     - With the DAC switches open while EN is low, the units fall into triode and kick the
+       slow common gate at enable, so I_DAC overshoots by 50 to 70%.
+     - high
+     - While EN is low every unit is steered to VSS, so the common gate never moves.
+     - Bench startup at ss_cold and V_CTL 0.5 V (row settle). I_DAC at 20, 50 and 100 ns
+       after EN is printed by the DAC block deck, ``benches/blocks/dac.sp``, and not by the
+       whole-macro bench, which has no current probe between blocks.
+   * - R6
+     - Summing I_DAC at the VBN diode caps VBN at 0.69 V at ss_cold and leaves too little
+       headroom for unit, cascode and switch at code 63.
+     - medium
+     - Currents sum at ISUM, a wide low-density NMOS diode at or below 0.6 V at ss_cold,
+       with separate mirrors for VBP and VBN.
+     - DAC block deck at ss_cold, which prints the unit saturation margin at IOUT 0.6 V.
+       Bench range at ss_cold prints V(ISUM) at code 63.
+   * - R7
+     - The triode NMOS with its drain near 0.6 V is saturated up to V_CTL 1.0 V, so I_CTL
+       follows the supply and band_high fails at ss, 105 C, 1.14 V.
+     - high
+     - An NMOS cascode biased from IAUX holds the triode drain near 0.15 V.
+     - Bench band at ss with 105 C and 1.14 V (row band_high). Bench pushing (stretch row
+       supply_pushing).
+   * - R8
+     - A 5 ns staircase through the codes leaves a quarter of each step in the next window,
+       so a -10 MHz step can read as +1 MHz.
+     - medium
+     - Each code starts from its own operating point after alterparam and reset.
+     - ``tests/test_post.py``: a -10 MHz step is reported, and a lagged staircase is refused
+       by the halves check.
+   * - R9
+     - Bisection trims and V_CTL staircases in every band run take about 470 CPU minutes.
+     - high
+     - Band prints coverage only, trimmed measures the rest at three corners, V_CTL moves by
+       alterparam from an operating point, planted faults go on short rows.
+     - One whole CI run, with the CPU time of each bench in the README's results.
+   * - R10
+     - The driver needs about 445 uA, over a 400 uA budget line.
+     - low
+     - Driver line raised to 450 uA; cap_cmim sized for 2 pF at the bcs corner.
+     - Bench trimmed prints pdc_mw at typical (row dc_power). The driver block deck prints
+       the driver's own supply current.
+   * - P1
+     - Output power follows the last stage's current, so ff at -40 C and 1.26 V gives more
+       power than either locked extreme, and ss at 105 C and 1.14 V gives less.
+     - medium
+     - The trimmed bench runs at both crossings with the same limits.
+     - Rows pout_max_ff_cold, pout_min_ff_cold, pout_min_ss_hot and pout_max_ss_hot of
+       ``signoff/figring.toml``.
