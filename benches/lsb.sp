@@ -15,7 +15,7 @@ let index = 0
 while index < 64
   alterparam code = $&index
   reset
-  tran 5p 8n
+  tran 5p 11n
   wrdata lsb_$&index v(xdut.ring)
   destroy all
   let index = index + 1

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from figring import measure  # noqa: E402
 from figring.bench import SETTLE, figure, main  # noqa: E402
 
-LSB_SETTLE     = 3e-9
+LSB_SETTLE     = 4.5e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10
 FINAL_START    = 250e-9

@@ -39,12 +39,13 @@ XMDUMMYP3  DUMMY3  NODE3  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1   $ equa
 XMDUMMYN3  DUMMY3  NODE3  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ equals driver input
 
 * hold while disabled
-* Each node gets one minimum hold device, so that the three node loads stay
-* nearly equal. The held state (RING low, NODE2 high, NODE3 low) releases
-* into a defined first edge on RING and never into the balance point.
-XMHOLD1  RING   ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ starving pair is off, leakage only
-XMHOLD2  NODE2  EN   VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   $ starving pair is off, leakage only
-XMHOLD3  NODE3  ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ starving pair is off, leakage only
+* RING and NODE3 are pulled low, which releases into a defined first edge on
+* RING and never into the balance point. NODE2 keeps a minimum PMOS that is
+* always off, so the three node loads stay nearly equal. A pull-up on NODE2
+* made a DC path through the shared RAILP into the RING pull-down.
+XMHOLD1  RING   ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
+XMHOLD2  NODE2  VDD  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   $ load match only, always off
+XMHOLD3  NODE3  ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
 
 * supply decoupling
 * L 2u keeps the channel RC of each capacitor near 15 ps (hand estimate).

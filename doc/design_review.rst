@@ -107,3 +107,60 @@ that now covers it. A case whose cover does not exist yet says so and stands in
      - The trimmed bench runs at both crossings with the same limits.
      - Rows pout_max_ff_cold, pout_min_ff_cold, pout_min_ss_hot and pout_max_ss_hot of
        ``signoff/figring.toml``.
+
+2. Review of the first-cut changes
+----------------------------------
+
+The first cut departed from the plan in two places. The ring's three stages share one
+starving pair, because a pair in each stage stopped at ff, 105 C and low current (see
+``doc/failures/ring-per-stage-starving.rst``). The triode NMOS of the bias generator has its
+drain near 0.25 V instead of 0.15 V, for a steeper control law above V_CTL 0.8 V. A reviewer
+with no part in either change worked cases through both, with three short block runs of the
+real ring, bias and driver cells and ideal stand-ins for the DAC outputs. The findings below
+are open in this first cut and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - With shared rails the starving devices sit in triode (0.12 V across the PMOS and
+       0.07 V across the NMOS at ss_cold, code 41, V_CTL 0.8 V), so the ring current is set
+       by the supply and not by the bias. Pushing was 4.4 GHz/V at ss_cold and 5.7 GHz/V at
+       ff, -40 C, and upper tuning is capped.
+     - high
+     - Open. Starve one side only, so that the starving device has the whole headroom, or
+       return to a pair a stage with the dead band solved another way.
+     - Bench pushing (stretch row supply_pushing) and bench band at every corner (rows
+       band_low and band_high).
+   * - A2
+     - The shared rails pull the ring's centre 26 to 127 mV below VDD/2, while the driver's
+       first inverter switches at its own threshold, so the output duty cycle reaches 59 to
+       64% at ff, -40 C, 1.26 V and H2 rejection falls to 6.3 to 8.9 dB there.
+     - high
+     - Open. Self-bias the driver's first inverter behind AC coupling, or centre its
+       threshold on the ring's swing.
+     - Bench trimmed at every corner and at the two crossings (rows h2_rejection and the
+       pout rows of the crossings).
+   * - A3
+     - With EN low, the hold devices make a DC path from VDD through NODE2, the shared
+       RAILP and RING to VSS: 23 to 52 uA of ring current while disabled.
+     - medium
+     - The NODE2 hold device is kept as an always-off load for equal node loads, so the
+       path is cut.
+     - Bench startup at every corner starts from the held state (row settle). Standby
+       current has no bench yet.
+   * - A4
+     - The cascode offset comes from a MOS resistor, so the triode drain spreads from 0.14
+       to 0.42 V over corners. At ss, 105 C the triode NMOS is saturated for V_CTL up to
+       0.8 V, and I(1.1 V)/I(0.8 V) falls to 1.43 at ff.
+     - medium
+     - Open. Derive the drain voltage from the reference current, or return to 0.15 V and
+       take the upper tuning from the fix of A1.
+     - Bench band at ss with 105 C (row band_high). A bias sweep at five corners is not
+       written yet.

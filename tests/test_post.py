@@ -43,7 +43,7 @@ def staircase(folder, ghz, lag=None):
     """One file a code. With lag, each code starts at the previous code's frequency and approaches its own."""
     for code, frequency in enumerate(ghz):
         previous = ghz[code - 1] if code and lag else frequency
-        time, ring = waveform(lambda t: 1e9 * (frequency + (previous - frequency) * np.exp(-t / (lag or 1))), 8e-9)
+        time, ring = waveform(lambda t: 1e9 * (frequency + (previous - frequency) * np.exp(-t / (lag or 1))), 11e-9)
         write(folder / f"lsb_{code}", time, ring)
 
 
