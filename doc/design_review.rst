@@ -106,7 +106,9 @@ that now covers it. A case whose cover does not exist yet says so and stands in
      - medium
      - The trimmed bench runs at both crossings with the same limits.
      - Rows pout_max_ff_cold, pout_min_ff_cold, pout_min_ss_hot and pout_max_ss_hot of
-       ``signoff/figring.toml``.
+       ``signoff/figring.toml``. At ff, -40 C the macro gives -18.0 dBm at most. At ss,
+       105 C the trim search refuses 4.0 GHz, so the rows are not measured and stand in
+       ``signoff/pending``; the driver block deck gave -25.6 to -28.5 dBm there.
 
 2. Review of the first-cut changes
 ----------------------------------

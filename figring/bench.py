@@ -103,9 +103,18 @@ class Macro:
 
     def trim(self, temp=None, vdd=None, target=trim.TARGET_GHZ):
         """Two-pass production search at V_CTL 0.8 V; returns (code, {code: GHz})."""
-        code, measured = trim.search(lambda codes: self.frequencies(codes, 0.8, temp, vdd, "trim"), target)
-        say(f"trim at {self.temp if temp is None else temp} C, {self.vdd if vdd is None else vdd} V: "
-            + ", ".join(f"{one}:{measured[one]:.4f}" for one in sorted(measured)) + f" GHz; code {code}")
+        seen = {}
+
+        def measure_codes(codes):
+            seen.update(self.frequencies(codes, 0.8, temp, vdd, "trim"))
+            return {one: seen[one] for one in codes}
+
+        where = f"trim at {self.temp if temp is None else temp} C, {self.vdd if vdd is None else vdd} V: "
+        try:
+            code, measured = trim.search(measure_codes, target)
+        finally:
+            say(where + ", ".join(f"{one}:{seen[one]:.4f}" for one in sorted(seen)) + " GHz")
+        say(f"trim code {code}")
         return code, measured
 
 

@@ -26,7 +26,50 @@ This is the first cut. The whole macro is transistors and oscillates at typical,
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of all seven sign-off benches on the schematic netlists, `signoff sim signoff/figring.toml osc range lsb startup band trimmed pushing`, on 2026-12-22, at the corners and samples of the locked rows. CI repeats the same runs through `signoff run`. No layout exists yet, so no figure is from an extracted netlist, and the model bench is not built.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| osc_typical | 3.1 to 5.1 GHz | 3.852 GHz | tt | met |
+| range_low | at most 3.1 GHz | 3.217 GHz | ff_hot | missed |
+| range_high | at least 5.1 GHz | 3.204 GHz | ss_cold | missed |
+| band_low | at most 3.75 GHz | 3.937 GHz | tt, 105 C, 1.26 V | missed, not measured at ss_cold and ff_hot |
+| band_high | at least 4.25 GHz | 3.799 GHz | tt, -40 C, 1.14 V | missed, not measured at ss_cold and ff_hot |
+| trim_centre | 3.975 to 4.025 GHz | 4.006 GHz (code 41) | tt | met |
+| lsb_step | at most 60 MHz | 32.3 MHz | ff_hot | met |
+| lsb_monotonic | at least 0 MHz | 11.2 MHz | tt | met |
+| lsb_step_mismatch | at most 60 MHz | 32.2 MHz | tt, sample 2 of 10 | met |
+| lsb_monotonic_mismatch | at least 0 MHz | 9.7 MHz | tt, sample 5 of 10 | met |
+| pout_min | at least -24 dBm | -23.73 dBm | tt | met at tt, not measured at ss_cold and ff_hot |
+| pout_max | at most -14.3 dBm | -22.24 dBm | tt | met at tt, not measured at ss_cold and ff_hot |
+| h2_rejection | at least 8 dB | 9.9 dB | tt | met at tt, not measured at ss_cold and ff_hot |
+| h3_rejection | at least 8 dB | 26.3 dB | tt | met at tt, not measured at ss_cold and ff_hot |
+| settle | at most 100 ns | 11.0 ns | ss_cold, V_CTL 0.5 V | met |
+| dc_power | at most 1.2 mW | 0.670 mW | tt | met |
+| model_agreement | at most 3% | | | not built |
+| phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
+| supply_pushing (stretch) | at most 2 GHz/V | 5.60 GHz/V | tt | missed, not measured at ss_cold and ff_hot |
+| pout_max_ff_cold | at most -14.3 dBm | -18.02 dBm | ff, -40 C, 1.26 V | met |
+| pout_min_ff_cold | at least -24 dBm | -18.56 dBm | ff, -40 C, 1.26 V | met |
+| pout_min_ss_hot | at least -24 dBm | | ss, 105 C, 1.14 V | not measured |
+| pout_max_ss_hot | at most -14.3 dBm | | ss, 105 C, 1.14 V | not measured |
+
+"Not measured" means that the production trim search refused the run, because 4.0 GHz lies outside the frequencies of codes 0 to 63 at that process: 2.09 to 3.40 GHz at ss and 4.08 to 5.36 GHz at ff, at 25 C and 1.2 V. The reasons for every miss are in `signoff/pending`.
+
+The CPU time of each bench is the wall time of its runs in the same run. Each run is one ngspice thread and the machine ran at most eight runs on its eight cores, so the wall time of a run stands for its CPU time.
+
+| Bench | Runs | CPU time a run | CPU time in all |
+|---|---|---|---|
+| osc | 1 | 18 s | 18 s |
+| range | 3 | 106 to 145 s | 6.0 min |
+| lsb | 13 | 501 to 569 s | 112 min |
+| startup | 6 | 186 to 248 s | 22 min |
+| band | 12 | 83 to 184 s | 23 min |
+| trimmed | 5 | 85 to 408 s | 17 min |
+| pushing | 3 | 89 to 174 s | 5.9 min |
+| all | 43 | | 187 min, 27.5 min on 8 cores |
+
+An lsb run takes about 8.5 CPU minutes against the plan's 5, because the 91 DAC unit devices cost 70% of each time step and each code needs 11 ns for its window to settle within 1 MHz. Runs that the trim search refused stop after the coarse pass, so the band, trimmed and pushing runs will take longer once the trim reaches 4.0 GHz at every corner.
 
 ## Running it
 
