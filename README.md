@@ -26,7 +26,7 @@ This is the first cut. The whole macro is transistors and oscillates at typical,
 
 ## Results
 
-Every figure below comes from one run of all seven sign-off benches on the schematic netlists, `signoff sim signoff/figring.toml osc range lsb startup band trimmed pushing`, on 2026-12-22, at the corners and samples of the locked rows. CI repeats the same runs through `signoff run`. No layout exists yet, so no figure is from an extracted netlist, and the model bench is not built.
+Every figure below comes from one run of all seven sign-off benches on the schematic netlists, `signoff sim signoff/figring.toml osc range lsb startup band trimmed pushing`, on 2026-12-22, at the corners and samples of the locked rows. CI repeats the same runs through `signoff run`: `.ci/run` on a clean clone with an empty HOME on 2026-12-23 gave the same figures and ended `SIGNOFF OPEN` after 33 minutes, 222 CPU minutes with set-up and pytest. No layout exists yet, so no figure is from an extracted netlist, and the model bench is not built.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
