@@ -14,28 +14,28 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from .spice import ROOT  # noqa: E402
 
-RUNS     = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "figring" / "spec"
+RUNS     = ROOT / "build" / "signoff" / "figring" / "spec"
 PLOTS    = ROOT / "doc" / "plots"
 CORNERS  = ("tt", "ss_cold", "ff_hot")
 
 
-def _log(bench, name):
+def _log(runs, bench, name):
     """{corner: text} of one log of each corner's run."""
     found = {}
     for corner in CORNERS:
-        log = RUNS / bench / corner / name
+        log = runs / bench / corner / name
         if log.exists():
             found[corner] = log.read_text()
         else:
             print(f"{bench} has no log at {corner}, so the plot leaves that corner out")
     if not found:
-        raise FileNotFoundError(f"no {bench} log under {RUNS}: run the sign-off first")
+        raise FileNotFoundError(f"no {bench} log under {runs}: run the sign-off first")
     return found
 
 
-def lsb_curves():
+def lsb_curves(runs):
     curves = {}
-    for corner, text in _log("lsb", "post.log").items():
+    for corner, text in _log(runs, "lsb", "post.log").items():
         found = re.findall(r"(?m)^code (\d+): (\S+) GHz", text)
         if len(found) == 64:
             curves[corner] = [float(ghz) for _, ghz in found]
@@ -44,9 +44,9 @@ def lsb_curves():
     return curves
 
 
-def tuning_curves():
+def tuning_curves(runs):
     curves = {}
-    for corner, text in _log("trimmed", "command.log").items():
+    for corner, text in _log(runs, "trimmed", "command.log").items():
         found = re.search(r"(?m)^V_CTL sweep: (.*) GHz$", text)
         if found:
             curves[corner] = [tuple(map(float, pair.split(":"))) for pair in found[1].split(", ")]
@@ -55,9 +55,9 @@ def tuning_curves():
     return curves
 
 
-def _save(name, title, xlabel, ylabel, draw):
+def _save(name, title, xlabel, ylabel, draw, runs):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    draw(axes)
+    draw(axes, runs)
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title)
@@ -68,27 +68,29 @@ def _save(name, title, xlabel, ylabel, draw):
     figure.savefig(PLOTS / name)
 
 
-def _lsb(axes):
-    for corner, ghz in lsb_curves().items():
+def _lsb(axes, runs):
+    for corner, ghz in lsb_curves(runs).items():
         axes.plot(range(64), ghz, marker=".", label=corner)
 
 
-def _tuning(axes):
-    for corner, pairs in tuning_curves().items():
+def _tuning(axes, runs):
+    for corner, pairs in tuning_curves(runs).items():
         axes.plot(*zip(*pairs), marker="o", label=f"{corner}, trimmed code")
     axes.axhspan(3.75, 4.25, color="green", alpha=0.1, label="band")
 
 
-def main():
+def main(argv):
+    """python3 -m figring.plots [RUN_FOLDER]: the spec folder of a sign-off run or sim."""
+    runs = Path(argv[0]) if argv else RUNS
     PLOTS.mkdir(parents=True, exist_ok=True)
-    _save("lsb.png", "Frequency against trim code, schematic", "trim code", "frequency at V_CTL 0.8 V (GHz)", _lsb)
-    _save("tuning.png", "Tuning after trim, schematic", "V_CTL (V)", "frequency (GHz)", _tuning)
+    _save("lsb.png", "Frequency against trim code, schematic", "trim code", "frequency at V_CTL 0.8 V (GHz)", _lsb, runs)
+    _save("tuning.png", "Tuning after trim, schematic", "V_CTL (V)", "frequency (GHz)", _tuning, runs)
     print(f"plots written to {PLOTS}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (OSError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
