@@ -46,7 +46,7 @@ blocks:
 	$(PYTHON) -m figring.spice benches/blocks/driver.sp    --corner $(CORNER)
 
 crossings:
-	for corner in ss_cold ff_cold ss_hot ff_hot; do \
+	for corner in ss_hot ff_cold ff_hot_low ss_cold_high ss_bcs ff_wcs; do \
 	  $(MAKE) --no-print-directory blocks CORNER=$$corner; \
 	done
 

@@ -102,7 +102,11 @@ class Macro:
         return {one.setting.code: window(one, level).ghz for one in runs}
 
     def trim(self, temp=None, vdd=None, target=trim.TARGET_GHZ):
-        """Two-pass production search at V_CTL 0.8 V; returns (code, {code: GHz})."""
+        """Production search at V_CTL 0.8 V; returns a trim.Result, which unpacks as (code, {code: GHz}).
+
+        Its flag is trim.BELOW or trim.ABOVE where the target lies beyond code 0 or 63,
+        and its outside_span (1 or 0) is the figure that a bench prints.
+        """
         seen = {}
 
         def measure_codes(codes):
@@ -111,11 +115,15 @@ class Macro:
 
         where = f"trim at {self.temp if temp is None else temp} C, {self.vdd if vdd is None else vdd} V: "
         try:
-            code, measured = trim.search(measure_codes, target)
+            result = trim.search(measure_codes, target)
         finally:
             say(where + ", ".join(f"{one}:{seen[one]:.4f}" for one in sorted(seen)) + " GHz")
-        say(f"trim code {code}")
-        return code, measured
+        say(f"trim code {result.code}")
+        if result.flag == trim.BELOW:
+            say(f"trim outside span: target below code 0, {target} GHz against {result.measured[0]:.4f} GHz")
+        elif result.flag == trim.ABOVE:
+            say(f"trim outside span: target above code 63, {target} GHz against {result.measured[63]:.4f} GHz")
+        return result
 
 
 def window(run, vdd, start=SETTLE, stop=None):

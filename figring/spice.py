@@ -3,17 +3,24 @@
 # Corner headers and single-thread ngspice runs
 # ==============================================================================
 
+import dataclasses
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "figring.limits.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class CornerError(RuntimeError):
     pass
 
 
@@ -24,15 +31,77 @@ class Corner:
     temp: float = 25.0
     res: str = "typ"
     cap: str = "typ"
+    hbt: str = "typ"
 
 
-CORNERS = {
-    "tt":      Corner("tt", 1.20, 25),
-    "ss_cold": Corner("ss", 1.14, -40, "wcs", "wcs"),
-    "ff_hot":  Corner("ff", 1.26, 105, "bcs", "bcs"),
-    "ss_hot":  Corner("ss", 1.14, 105, "wcs", "wcs"),
-    "ff_cold": Corner("ff", 1.26, -40, "bcs", "bcs"),
+# Corner cards
+
+LOCKED     = ("tt", "ss_cold", "ff_hot")
+PROCESSES  = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES   = ("typ", "bcs", "wcs")
+
+# Crossings, each as changes to a locked corner.
+CROSSINGS = {
+    "ss_hot":        ("ss_cold", {"temp": 105}),
+    "ff_cold":       ("ff_hot",  {"temp": -40}),
+    "ff_hot_low":    ("ff_hot",  {"vdd": 1.14}),
+    "ss_cold_high":  ("ss_cold", {"vdd": 1.26}),
+    "ss_bcs":        ("ss_cold", {"res": "bcs", "cap": "bcs"}),
+    "ff_wcs":        ("ff_hot",  {"res": "wcs", "cap": "wcs"}),
 }
+
+
+def _corner(entry):
+    """One [[corner]] entry of the limits file; res, cap and hbt default to typ."""
+    name = entry.get("name", "?")
+    for key in ("name", "process", "vdd", "temp"):
+        if key not in entry:
+            raise CornerError(f"corner {name} in the limits file has no {key}")
+    unknown = sorted(set(entry) - {"name", "process", "vdd", "temp", "res", "cap", "hbt"})
+    if unknown:
+        raise CornerError(f"corner {name} in the limits file sets {', '.join(unknown)}, which the headers do not write")
+    if entry["process"] not in PROCESSES:
+        raise CornerError(f"corner {name}: process {entry['process']!r} is not one of {', '.join(PROCESSES)}")
+    for key in ("vdd", "temp"):
+        if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+            raise CornerError(f"corner {name}: {key} {entry[key]!r} is not a number")
+    parts = {key: entry.get(key, "typ") for key in ("res", "cap", "hbt")}
+    for key, value in parts.items():
+        if value not in PASSIVES:
+            raise CornerError(f"corner {name}: {key} {value!r} is not one of {', '.join(PASSIVES)}")
+    return Corner(entry["process"], entry["vdd"], entry["temp"], **parts)
+
+
+def locked_corners(path=LIMITS):
+    """{name: Corner} of the [[corner]] entries of the locked limits file."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as stream:
+            entries = tomllib.load(stream).get("corner", [])
+    except OSError as error:
+        raise CornerError(f"the limits file {path} can't be read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"the limits file {path} is not TOML: {error}") from None
+    found = {}
+    for entry in entries:
+        corner = _corner(entry)
+        if entry["name"] in found:
+            raise CornerError(f"corner {entry['name']} is given twice in {path}")
+        found[entry["name"]] = corner
+    missing = [name for name in LOCKED if name not in found]
+    if missing:
+        raise CornerError(f"the limits file {path} has no corner {', '.join(missing)}")
+    return found
+
+
+def corners(path=LIMITS):
+    """The locked corners of the limits file and the crossings made from them."""
+    locked = locked_corners(path)
+    crossed = {name: dataclasses.replace(locked[base], **changes) for name, (base, changes) in CROSSINGS.items()}
+    return {**locked, **crossed}
+
+
+CORNERS = corners()
 
 
 def pdk_models():
@@ -49,7 +118,7 @@ def header(corner, seed=None):
         f".lib {models}/cornerMOShv.lib mos_{corner.process}{end}",
         f".lib {models}/cornerRES.lib res_{corner.res}{end}",
         f".lib {models}/cornerCAP.lib cap_{corner.cap}{end}",
-        f".lib {models}/cornerHBT.lib hbt_typ{end}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}{end}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
         f".option seed={seed or 1}",
         f".temp {corner.temp}",
@@ -132,13 +201,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m figring.spice", description="Run a block deck at one corner.")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--set", nargs="*", default=[], metavar="NAME=VALUE", help="vdd, temp, process, res or cap")
+    parser.add_argument("--set", nargs="*", default=[], metavar="NAME=VALUE",
+                        help="vdd, temp, process, res, cap or hbt")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     corner = CORNERS[args.corner]
     changes = dict(word.split("=", 1) for word in args.set)
-    corner = Corner(**{**corner.__dict__, **{key: (value if key in ("process", "res", "cap") else float(value))
+    corner = Corner(**{**corner.__dict__, **{key: (value if key in ("process", "res", "cap", "hbt") else float(value))
                                               for key, value in changes.items()}})
     deck = Path(args.deck).read_text().replace("$ROOT", str(ROOT))
     out = Path(args.out or ROOT / "build" / "blocks" / f"{Path(args.deck).stem}.{args.corner}")
