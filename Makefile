@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings plots clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings plots layout clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -52,6 +52,9 @@ crossings:
 
 plots:
 	$(PYTHON) -m figring.plots
+
+layout:
+	$(PYTHON) layout/core.py
 
 clean:
 	rm -rf build

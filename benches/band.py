@@ -14,7 +14,7 @@ from figring import bench  # noqa: E402
 def band():
     macro = bench.Macro()
     code, _ = macro.trim(temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)
-    low, high = (bench.window(run, macro.vdd).ghz for run in macro.run([bench.Setting(code, 0.5), bench.Setting(code, 1.1)], name="band"))
+    low, high = (bench.window(run).ghz for run in macro.run([bench.Setting(code, 0.5), bench.Setting(code, 1.1)], name="band"))
     bench.figure("trim_code", code)
     bench.figure("f_vctl_low_ghz", low)
     bench.figure("f_vctl_high_ghz", high)

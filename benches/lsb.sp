@@ -5,19 +5,25 @@
 * ==============================================================================
 
 .include macro.spice
-.param code=0 vctl=0.8 held=0
-.ic v(xdut.ring)=0
-.save v(xdut.ring)
+.param code=0 vctl=0.8 held=0 railic=0.9
+.ic v(xdut.ring)=0 v(xdut.xring.rail)={railic}
+.save v(xdut.ring) v(xdut.xring.rail)
 
-* Each code starts from its own operating point, so no code inherits the last one's bias.
+* Each code starts from its own operating point, so no code inherits the last
+* one's bias. The rail starts where the code before it settled, because a rail
+* released from the ring's balance point kicks the header gate, and that takes
+* 10 ns to settle. Code 0 runs twice, first to find its rail.
 .control
 let index = 0
+tran 5p 8n
 while index < 64
+  let railnext = v(xdut.xring.rail)[length(v(xdut.xring.rail)) - 1]
+  alterparam railic = $&railnext
+  destroy all
   alterparam code = $&index
   reset
-  tran 5p 11n
+  tran 5p 8n
   wrdata lsb_$&index v(xdut.ring)
-  destroy all
   let index = index + 1
 end
 .endc

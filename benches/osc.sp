@@ -9,7 +9,7 @@
 
 * ring starts from an operating point with one node low
 .ic v(xdut.ring)=0
-.tran 2p 12n
+.tran 2p 16n
 .save v(xdut.ring) i(vsupply)
 
 .control

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from figring import measure  # noqa: E402
 from figring.bench import SETTLE, figure, main  # noqa: E402
 
-LSB_SETTLE     = 4.5e-9
+LSB_SETTLE     = 3e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10
 FINAL_START    = 250e-9
@@ -30,9 +30,13 @@ def vdd():
     return float(os.environ.get("SIGNOFF_VDD", "nan"))
 
 
+def top(time, ring, start, stop=None):
+    return measure.swing_top(time, ring, start, time[-1] if stop is None else stop)
+
+
 def osc():
     time, ring, supply = measure.read_wrdata(folder() / "osc.txt", columns=4)
-    window = measure.window_frequency(time, ring, vdd(), SETTLE, time[-1])
+    window = measure.window_frequency(time, ring, top(time, ring, SETTLE), SETTLE, time[-1])
     inside = (time >= window.start) & (time <= window.stop)
     current = -np.trapezoid(supply[inside], time[inside]) / (window.stop - window.start)
     print(f"{window.cycles} cycles from {window.start * 1e9:.3f} ns, halves {window.first_half / 1e9:.5f} "
@@ -43,9 +47,10 @@ def osc():
 
 def range_():
     time, ring = measure.read_wrdata(folder() / "range_low.txt")
-    low = measure.window_frequency(time, ring, vdd(), SLOW_START, time[-1], least_cycles=SLOW_CYCLES)
+    low = measure.window_frequency(time, ring, top(time, ring, SLOW_START), SLOW_START, time[-1],
+                                   least_cycles=SLOW_CYCLES)
     time, ring, isum = measure.read_wrdata(folder() / "range_high.txt", columns=4)
-    high = measure.window_frequency(time, ring, vdd(), SETTLE, time[-1])
+    high = measure.window_frequency(time, ring, top(time, ring, SETTLE), SETTLE, time[-1])
     print(f"slow window {low.cycles} cycles, fast window {high.cycles} cycles")
     figure("v_isum_code63_v", isum[time >= SETTLE].mean())
     figure("f_lowest_ghz", low.ghz)
@@ -56,7 +61,8 @@ def lsb():
     frequencies = []
     for code in range(64):
         time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
-        frequencies.append(measure.window_frequency(time, ring, vdd(), LSB_SETTLE, time[-1]).frequency)
+        frequencies.append(measure.window_frequency(time, ring, top(time, ring, LSB_SETTLE), LSB_SETTLE,
+                                                    time[-1]).frequency)
     steps = np.diff(frequencies) / 1e6
     for code, frequency in enumerate(frequencies):
         step = f", step from code {code - 1} {steps[code - 1]:+.3f} MHz" if code else ""
@@ -69,8 +75,9 @@ def lsb():
 
 def startup():
     time, ring = measure.read_wrdata(folder() / "startup.txt")
-    settle = measure.settle_time(time, ring, vdd(), ENABLE, FINAL_START, FINAL_STOP)
-    final = measure.window_frequency(time, ring, vdd(), FINAL_START, FINAL_STOP)
+    rail = top(time, ring, FINAL_START, FINAL_STOP)
+    settle = measure.settle_time(time, ring, rail, ENABLE, FINAL_START, FINAL_STOP)
+    final = measure.window_frequency(time, ring, rail, FINAL_START, FINAL_STOP)
     figure("final_ghz", final.ghz)
     figure("settle_ns", settle * 1e9)
 

@@ -17,7 +17,7 @@ destroy all
 alterparam code = 63
 alterparam vctl = 1.1
 reset
-tran 2p 12n
+tran 2p 16n
 wrdata range_high.txt v(xdut.ring) v(xdut.isum)
 .endc
 .end

@@ -32,7 +32,7 @@ def vctl_for(frequency, sweep):
 
 
 def output(run, vdd):
-    frequency = bench.window(run, vdd).frequency
+    frequency = bench.window(run).frequency
     first, second, third = measure.harmonics(run.time, run.out, frequency, PERIODS)
     stop = run.time[-1]
     inside = run.time >= stop - PERIODS / frequency
@@ -45,7 +45,7 @@ def trimmed():
     macro = bench.Macro()
     code, measured = macro.trim()
     runs = macro.run([bench.Setting(code, vctl) for vctl in SWEEP_VCTL], name="sweep")
-    sweep = [(one.setting.vctl, bench.window(one, macro.vdd).ghz) for one in runs]
+    sweep = [(one.setting.vctl, bench.window(one).ghz) for one in runs]
     bench.say("V_CTL sweep: " + ", ".join(f"{vctl}:{ghz:.4f}" for vctl, ghz in sweep) + " GHz")
     settings = [bench.Setting(code, round(vctl_for(ghz, sweep), 5)) for ghz in BAND_GHZ]
     results = [output(one, macro.vdd) for one in macro.run(settings, stop=POWER_STOP, name="band")]

@@ -7,8 +7,8 @@
 
 * blocks
 XDAC    VDD VSS IREF D0 D1 D2 D3 D4 D5 EN ISUM IAUX  figring_dac
-XBIAS   VDD VSS VCTL ISUM IAUX VBP VBN EN ENB        figring_bias
-XRING   VDD VSS VBP VBN EN ENB RING                  figring_ring
+XBIAS   VDD VSS VCTL ISUM IAUX VBP EN ENB            figring_bias
+XRING   VDD VSS VBP ENB RING                         figring_ring
 XDRIVER VDD VSS RING OUT                             figring_driver
 
 * estimated wire loads between blocks
@@ -16,7 +16,6 @@ XDRIVER VDD VSS RING OUT                             figring_driver
 XWISUM  ISUM  VSS  cparasitic c=4f
 XWIAUX  IAUX  VSS  cparasitic c=3f
 XWVBP   VBP   VSS  cparasitic c=4f
-XWVBN   VBN   VSS  cparasitic c=4f
 XWENB   ENB   VSS  cparasitic c=3f
 XWRING  RING  VSS  cparasitic c=2f
 XWOUT   OUT   VSS  cparasitic c=6f

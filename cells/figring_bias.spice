@@ -1,59 +1,103 @@
 * ==============================================================================
 * figring_bias.spice
-* Starving bias from V_CTL and trim current
+* Header bias from V_CTL and trim current
 * ==============================================================================
 
-.subckt figring_bias VDD VSS VCTL ISUM IAUX VBP VBN EN ENB
+.subckt figring_bias VDD VSS VCTL ISUM IAUX VBP EN ENB
 
 * ------------------------------------------------------------------------------
 * Enable inverter
 * ------------------------------------------------------------------------------
 
-XMENABLEP  ENB  EN  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ drives hold and pull-down gates
+XMENABLEP  ENB  EN  VDD  VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1   $ drives hold and pull gates
 XMENABLEN  ENB  EN  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
+* Triode drain reference
+* ------------------------------------------------------------------------------
+
+* IAUX enters above the replica diode, which also carries half of I_CTL. The
+* sink below takes that half out again, so the resistor carries IAUX alone
+* and the triode drain sits at IAUX times rppd whatever I_CTL does. IAUX
+* flows whenever IREF does, so the loop never rests at zero current.
+XRDRAIN1   VRES     VRESA    VSS  rppd  w=0.5u  l=47u   $ 4 x 25 kohm, 0.2 V at 2 uA
+XRDRAIN2   VRESA    VRESB    VSS  rppd  w=0.5u  l=47u
+XRDRAIN3   VRESB    VRESC    VSS  rppd  w=0.5u  l=47u
+XRDRAIN4   VRESC    VSS      VSS  rppd  w=0.5u  l=47u
+
+XMREPLICA  IAUX  IAUX  VRES  VSS  sg13_lv_nmos  w=2u  l=0.3u  ng=1   $ half the cascode at half its current
+XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1   $ saturated at 0.2 V
+XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * Control current
 * ------------------------------------------------------------------------------
 
-* cascode bias
-XMAUX     IAUX    IAUX  OFFSET  VSS  sg13_lv_nmos  w=0.3u   l=0.3u  ng=1   $ cascode density at 12 uA
-XMOFFSET  OFFSET  IAUX  VSS     VSS  sg13_lv_nmos  w=0.15u  l=4u    ng=1   $ 0.23 V at 1 uA, tt
-
 * triode and cascode
-* The triode drain is held at 0.2 to 0.3 V rather than 0.15 V. A DC sweep
-* at L 0.3u gave I(1.1 V)/I(0.8 V) of 2.0 at 0.25 V against 1.8 at 0.15 V
-* (tt), and the V_CTL tuning above 0.8 V needs the steeper law.
-XMTRIODE   DRAIN    VCTL  VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1   $ 11 uA at V_CTL 0.8 V, tt
-XMCASCODE  CASCODE  IAUX  DRAIN    VSS  sg13_lv_nmos  w=3.6u   l=0.3u   ng=1   $ 12x auxiliary diode, DRAIN near OFFSET
-XMSWITCH   CONTROL  EN    CASCODE  VSS  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ cuts I_CTL while disabled
+XMTRIODE   DRAIN    VCTL     VSS      VSS  sg13_lv_nmos  w=0.3u  l=1.5u    ng=1   $ 13 uA at V_CTL 0.8 V, tt
+XMCASCODE  CASCADE  IAUX  DRAIN    VSS  sg13_lv_nmos  w=4u    l=0.3u   ng=1   $ density of the replica
+XMSWITCH   CONTROL  EN       CASCADE  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ cuts I_CTL while disabled
 
-* PMOS mirror into ISUM
-XMDIODE   CONTROL  CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ 18 uA at 0.64 V, ss_cold
-XMCOPY1   ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ ratio 2 into ISUM
-XMCOPY2   ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2
+* PMOS mirror
+XMDIODE    CONTROL  CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ I_CTL
+XMCOPY1    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ ratio 2 into ISUM
+XMCOPY2    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2
+XMREPCOPY  IAUX  CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the replica
+XMSINKCOPY SINKGATE CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the sink
 XMCONTROLOFF  CONTROL  EN  VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
-* Summing diode
+* Summing diode and header bias
 * ------------------------------------------------------------------------------
 
-XMSUM  ISUM  ISUM  VSS  VSS  sg13_lv_nmos  w=20u  l=0.3u  ng=4   $ 0.45 V at 69 uA, ss_cold
+XMSUM      ISUM  ISUM  VSS  VSS  sg13_lv_nmos  w=20u  l=0.3u  ng=4   $ low density, under 0.6 V at ss_cold
+
+XMMIRROR   VBPD  ISUM  VSS  VSS  sg13_lv_nmos  w=22u  l=0.3u  ng=4   $ 1.1 of ISUM
+XMDIODEP   VBPD  VBPD  VDD  VDD  sg13_lv_pmos  w=20u  l=0.3u  ng=4   $ four header fingers, ratio 6 for speed
+
+* series resistor to the header gate
+* It lets the bypass pull the header gate to VSS without the diode carrying
+* milliamperes. Keep it near 2 kohm, because with the header's gate and its
+* Miller part it sets the slowest time constant of the macro (5 kohm gave
+* 4 ns). The bypass then draws about 0.3 mA, at the top of V_CTL only.
+XRSERIES   VBPD  VBP  VSS  rppd  w=2u    l=15u   $ about 2 kohm
+
+XMVBPOFF   VBP   EN   VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1   $ header off while disabled
 
 * ------------------------------------------------------------------------------
-* Starving bias
+* Bypass at the top of the V_CTL range
 * ------------------------------------------------------------------------------
 
-* PMOS diode
-XMMIRRORP  VBP  ISUM  VSS  VSS  sg13_lv_nmos  w=6.6u    l=0.3u   ng=2   $ 0.33 of ISUM, 3.95 GHz at code 32
-XMDIODEP   VBP  VBP   VDD  VDD  sg13_lv_pmos  w=1.875u  l=0.13u  ng=1   $ ring starving PMOS over 16
+* The header alone cannot pass the current for 5.1 GHz at ss_cold. Above
+* five sixths of VDD on V_CTL, a comparator pulls the header gate to VSS.
+* The threshold is a resistor ratio, so it does not move with process.
 
-* NMOS diode
-XMMIRRORN  VBN  VBP   VDD  VDD  sg13_lv_pmos  w=1.875u  l=0.13u  ng=1   $ equals PMOS diode
-XMDIODEN   VBN  VBN   VSS  VSS  sg13_lv_nmos  w=1.25u   l=0.13u  ng=1   $ ring starving NMOS over 16
+* threshold divider
+XRTOP      VDD    VREF   VSS  rhigh  w=0.5u  l=22u   $ one of six equal segments
+XRBOT1     VREF   VREFA  VSS  rhigh  w=0.5u  l=22u
+XRBOT2     VREFA  VREFB  VSS  rhigh  w=0.5u  l=22u
+XRBOT3     VREFB  VREFC  VSS  rhigh  w=0.5u  l=22u
+XRBOT4     VREFC  VREFD  VSS  rhigh  w=0.5u  l=22u
+XRBOT5     VREFD  VREFE  VSS  rhigh  w=0.5u  l=22u
+XMDIVOFF   VREFE  EN     VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ no divider current while disabled
 
-* disable pulls
-XMVBPOFF  VBP  EN   VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
-XMVBNOFF  VBN  ENB  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+* comparator, tail from ISUM
+XMTAIL     TAIL   ISUM   VSS   VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1   $ ISUM over 20
+XMPAIRA    OUTA   VCTL   TAIL  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1
+XMPAIRB    OUTB   VREF   TAIL  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1
+XMLOADA    OUTA   OUTA   VDD   VDD  sg13_lv_pmos  w=1u  l=0.5u  ng=1
+XMLOADB    OUTB   OUTA   VDD   VDD  sg13_lv_pmos  w=1u  l=0.5u  ng=1
+
+* level stage
+* OUTB never falls below the tail node, so a PMOS and a current sink restore
+* a full swing before the inverter.
+XMLEVELP   LEVEL  OUTB   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMLEVELN   LEVEL  ISUM   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.3u   ng=1   $ ISUM over 40
+XMLEVELOFF LEVEL  EN     VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+
+XMBYPASSP  BYPASS LEVEL  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XMBYPASSN  BYPASS LEVEL  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+XMBYPASS   VBP    BYPASS VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ pulls the header gate to VSS
 
 .ends figring_bias

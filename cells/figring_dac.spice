@@ -67,11 +67,15 @@ XMPB_B     VCP      VCP      YB       YB       sg13_lv_pmos w=0.5u l=0.5u  ng=1 
 
 * Floor units
 * BIT is tied high, so the floor follows EN alone.
-XUF_1      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1       $ 4 units
+XUF_1      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1       $ 8 units
 XUF_2      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUF_3      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUF_4      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XSF        VDD VSS VCP NF IOUT VDD EN           figring_dac_steer  wc=4u    ngc=2   ws=1u
+XUF_5      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_6      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_7      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_8      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XSF        VDD VSS VCP NF IOUT VDD EN           figring_dac_steer  wc=8u    ngc=4   ws=2u
 
 
 * Code units, MSB first
@@ -151,7 +155,9 @@ XU0_1      N0       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1 
 XS0        VDD VSS VCP N0 IOUT D0 EN            figring_dac_steer  wc=1u    ngc=1   ws=0.3u
 
 * Auxiliary copy
-XUA_1      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1       $ 1.0 uA, no headroom for a cascode
+XUA_1      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1       $ 2.0 uA, no headroom for a cascode
 XUA_2      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUA_3      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUA_4      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 .ends figring_dac
 

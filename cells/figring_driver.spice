@@ -1,38 +1,52 @@
 * ==============================================================================
 * figring_driver.spice
-* Three-inverter output driver with series coupling
+* AC-coupled three-inverter output driver
 * ==============================================================================
 
 .subckt figring_driver VDD VSS IN OUT
 
 * ------------------------------------------------------------------------------
+* AC-coupled input
+* ------------------------------------------------------------------------------
+
+* The resistor holds gate1 at the first inverter's own threshold, so the
+* ring's swing (VSS to the ring rail, centred below VDD/2) is switched at
+* 50% duty. The top plate faces IN, so that the bottom plate's parasitic
+* loads the divider and not the ring. IN sees about 4.5 fF at tt.
+XCIN   IN     gate1         cap_cmim     w=3.5u   l=3.5u          $ 19 fF
+XRBIAS stage1 gate1  VSS    rhigh        w=0.5u   l=22u           $ about 70 kohm, 2 ns with XCIN
+XPIN   gate1  VSS           cparasitic   c=0.6f                   $ bottom plate, estimate
+
+* ------------------------------------------------------------------------------
 * Inverter chain
 * ------------------------------------------------------------------------------
 
-* First inverter
-* Fixed size, because the ring carries dummies of this size on its other nodes.
-XMN1 stage1 IN     VSS VSS sg13_lv_nmos w=0.3u   l=0.13u  ng=1   $ matches ring dummy
-XMP1 stage1 IN     VDD VDD sg13_lv_pmos w=0.6u   l=0.13u  ng=1   $ matches ring dummy
+* While EN is low the ring holds IN, but gate1 still sits at the threshold,
+* so the whole chain idles near mid-rail and draws 20 to 350 uA. The port
+* list carries no enable to cut it.
 
-* Second inverter
-XMN2 stage2 stage1 VSS VSS sg13_lv_nmos w=0.6u   l=0.13u  ng=1   $ fanout 2, grid at ss_hot 4 GHz
-XMP2 stage2 stage1 VDD VDD sg13_lv_pmos w=1.2u   l=0.13u  ng=1   $ P/N 2, duty near 50 %
+* first inverter
+XMN1 stage1 gate1  VSS VSS sg13_lv_nmos w=1.2u   l=0.13u  ng=2    $ P/N 1.5, threshold at VDD/2 within 1%
+XMP1 stage1 gate1  VDD VDD sg13_lv_pmos w=1.8u   l=0.13u  ng=2    $ largest for 5 fF at IN
 
-* Output inverter
-* Runs near saturation into the coupling node at about VDD/2, so the load
-* current follows its drain current. Sized for -19 dBm at tt with the
-* resistor below.
-XMN3 stage3 stage2 VSS VSS sg13_lv_nmos w=2.6u   l=0.13u  ng=2   $ 0.35 mA/um at tt, 0.56 mA peak
-XMP3 stage3 stage2 VDD VDD sg13_lv_pmos w=6.2u   l=0.13u  ng=2   $ 2.4x NMOS, settled DC near VDD/2
+* second inverter
+XMN2 stage2 stage1 VSS VSS sg13_lv_nmos w=2.2u   l=0.13u  ng=4    $ P/N as stage 1, so thresholds match
+XMP2 stage2 stage1 VDD VDD sg13_lv_pmos w=3.3u   l=0.13u  ng=4    $ full swing at ss, 105 C, 4.25 GHz
+
+* output inverter
+XMN3 stage3 stage2 VSS VSS sg13_lv_nmos w=2.6u   l=0.13u  ng=2
+XMP3 stage3 stage2 VDD VDD sg13_lv_pmos w=6.2u   l=0.13u  ng=2    $ 2.4x NMOS, plate settles near VDD/2
 
 * ------------------------------------------------------------------------------
 * Series resistor and coupling capacitor
 * ------------------------------------------------------------------------------
 
-* The resistor clips the output current at the fast corners, where the
-* output inverter leaves saturation, and costs less at the slow ones.
-XR1  stage3 plate  VSS     rppd         w=3u     l=3u            $ about 280 ohm, 0.19 mA/um peak
-XC1  plate  OUT            cap_cmim     w=38.5u  l=38.5u         $ 2.23 pF tt, 2.01 pF bcs
+* The resistor takes most of the drop at the fast corners, where the output
+* inverter runs in triode, and so clips their power. A larger output
+* inverter would narrow the spread further but slows the chain at ss.
+XR1    stage3 plate  VSS    rppd         w=3u     l=6u            $ about 540 ohm
+XC1    plate  OUT           cap_cmim     w=38.5u  l=38.5u         $ 2.23 pF tt, 2.01 pF bcs
+XPOUT  OUT    VSS           cparasitic   c=16f                    $ bottom plate, estimate
 
 * ------------------------------------------------------------------------------
 * Supply decoupling
@@ -40,9 +54,9 @@ XC1  plate  OUT            cap_cmim     w=38.5u  l=38.5u         $ 2.23 pF tt, 2
 
 * NMOS in inversion, gate to VDD. L of 1u keeps the channel resistance near
 * 1 ohm at 4 GHz while the area stays near 700 um2.
-XMD1 VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35  $ about 2.5 pF each, from area
-XMD2 VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD3 VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD4 VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD1   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35   $ about 2.5 pF each, from area
+XMD2   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD3   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD4   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
 
 .ends figring_driver

@@ -1,16 +1,17 @@
 * ==============================================================================
 * figring_ring.spice
-* Three-stage current-starved ring with hold
+* Current-fed three-stage ring with header and hold
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
 * Inverter stage
 * ------------------------------------------------------------------------------
 
-.subckt figring_ring_stage RAILP RAILN BODYP BODYN IN OUT
+* The PMOS sits in an n-well tied to RAIL, so it carries no body effect.
+.subckt figring_ring_stage RAIL VSS IN OUT
 
-XMP  OUT  IN  RAILP  BODYP  sg13_lv_pmos  w=2.7u  l=0.13u  ng=2   $ P/N 1.5, as fast as 2.0 for less current
-XMN  OUT  IN  RAILN  BODYN  sg13_lv_nmos  w=1.8u  l=0.13u  ng=2   $ 1.5x of 1.2u, 4% more unstarved speed
+XMP  OUT  IN  RAIL  RAIL  sg13_lv_pmos  w=5.4u  l=0.13u  ng=4   $ 2x trial stage, 5.2 GHz plain at ss_cold
+XMN  OUT  IN  VSS   VSS   sg13_lv_nmos  w=3.6u  l=0.13u  ng=4   $ P/N 1.5
 
 .ends figring_ring_stage
 
@@ -18,44 +19,37 @@ XMN  OUT  IN  RAILN  BODYN  sg13_lv_nmos  w=1.8u  l=0.13u  ng=2   $ 1.5x of 1.2u
 * Ring core
 * ------------------------------------------------------------------------------
 
-.subckt figring_ring VDD VSS VBP VBN EN ENB RING
+.subckt figring_ring VDD VSS VBP ENB RING
 
-* starving pair
-* One pair starves all three stages. Separate pairs per stage left a wide
-* dead band at low current (ff, 105 C), where the ring stopped or ran on
-* charge sharing near 3.5 GHz whatever the current.
-XMSTARVEP  RAILP  VBP  VDD  VDD  sg13_lv_pmos  w=30u  l=0.13u  ng=8   $ 16x bias diode, 2x width gave 4% speed
-XMSTARVEN  RAILN  VBN  VSS  VSS  sg13_lv_nmos  w=20u  l=0.13u  ng=8   $ 16x bias diode, 2x width gave 4% speed
+* header
+* Wide enough to drop about 20 mV at 430 uA with VBP at VSS (ss_cold), which
+* the top of the range needs. Its gate is the bias generator's VBP.
+XMHEADER  RAIL  VBP  VDD  VDD  sg13_lv_pmos  w=120u  l=0.3u  ng=24   $ 5 um fingers, 24x the VBP diode
+
+* rail capacitor
+* NMOS in inversion under the rail, so the header carries the mean current.
+XMRAILCAP   VSS  RAIL  VSS  VSS  sg13_lv_nmos  w=10u  l=2.5u  ng=4   $ about 0.4 pF, rail settles in 2 ns
+
+
 
 * ring
-XSTAGE1  RAILP  RAILN  VDD  VSS  NODE3  RING   figring_ring_stage
-XSTAGE2  RAILP  RAILN  VDD  VSS  RING   NODE2  figring_ring_stage
-XSTAGE3  RAILP  RAILN  VDD  VSS  NODE2  NODE3  figring_ring_stage
-
-* driver input replicas
-XMDUMMYP2  DUMMY2  NODE2  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1   $ equals driver input
-XMDUMMYN2  DUMMY2  NODE2  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ equals driver input
-XMDUMMYP3  DUMMY3  NODE3  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1   $ equals driver input
-XMDUMMYN3  DUMMY3  NODE3  VSS  VSS  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1   $ equals driver input
+XSTAGE1  RAIL  VSS  NODE3  RING   figring_ring_stage
+XSTAGE2  RAIL  VSS  RING   NODE2  figring_ring_stage
+XSTAGE3  RAIL  VSS  NODE2  NODE3  figring_ring_stage
 
 * hold while disabled
-* RING and NODE3 are pulled low, which releases into a defined first edge on
-* RING and never into the balance point. NODE2 keeps a minimum PMOS that is
-* always off, so the three node loads stay nearly equal. A pull-up on NODE2
-* made a DC path through the shared RAILP into the RING pull-down.
+* RING and NODE3 are pulled low while the header is off, which releases into a
+* defined first edge. The rail then has no supply, so the hold has no DC path.
 XMHOLD1  RING   ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
-XMHOLD2  NODE2  VDD  VDD  VDD  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   $ load match only, always off
 XMHOLD3  NODE3  ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
 
-* supply decoupling
-* L 2u keeps the channel RC of each capacitor near 15 ps (hand estimate).
-XMDECAP1  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4   $ 0.4 mV ring supply ripple at 4 GHz, tt
-XMDECAP2  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP3  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP4  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP5  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP6  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP7  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
-XMDECAP8  VSS  VDD  VSS  VSS  sg13_lv_nmos  w=10u  l=2u  ng=4
+* estimated wire loads
+* Each node is a few um of Metal1 and Metal2 in a compact ring. They go once
+* the core is drawn and extracted.
+XWRING   RING   VSS  cparasitic  c=1f
+XWNODE2  NODE2  VSS  cparasitic  c=1f
+XWNODE3  NODE3  VSS  cparasitic  c=1f
+XWRAIL   RAIL   VSS  cparasitic  c=3f
+XWVBP    VBP    VSS  cparasitic  c=2f
 
 .ends figring_ring

@@ -14,8 +14,8 @@ import numpy as np
 from . import measure, spice, trim
 
 MACRO        = spice.ROOT / "benches" / "macro.spice"
-SETTLE       = 5e-9
-STOP         = 12e-9
+SETTLE       = 10e-9
+STOP         = 16e-9
 STEP         = "2p"
 TRIM_TEMP    = 25.0
 TRIM_VDD     = 1.2
@@ -98,8 +98,7 @@ class Macro:
     def frequencies(self, codes, vctl, temp=None, vdd=None, name="freq"):
         """{code: GHz} at one V_CTL, each from a checked window."""
         runs = self.run([Setting(code, vctl) for code in codes], temp, vdd, name=name)
-        level = self.vdd if vdd is None else vdd
-        return {one.setting.code: window(one, level).ghz for one in runs}
+        return {one.setting.code: window(one).ghz for one in runs}
 
     def trim(self, temp=None, vdd=None, target=trim.TARGET_GHZ):
         """Production search at V_CTL 0.8 V; returns a trim.Result, which unpacks as (code, {code: GHz}).
@@ -126,9 +125,10 @@ class Macro:
         return result
 
 
-def window(run, vdd, start=SETTLE, stop=None):
+def window(run, start=SETTLE, stop=None):
     stop = run.time[-1] if stop is None else stop
-    return measure.window_frequency(run.time, run.ring, vdd, start, stop)
+    top = measure.swing_top(run.time, run.ring, start, stop)
+    return measure.window_frequency(run.time, run.ring, top, start, stop)
 
 
 def _need(name):

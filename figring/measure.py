@@ -87,6 +87,22 @@ def crossings(time, value, level, edge="rise"):
     return time[index] + (level - low) / (high - low) * (time[index + 1] - time[index])
 
 
+def swing_top(time, value, start, stop):
+    """Highest level of the waveform inside [start, stop].
+
+    A current-fed ring swings from VSS to its rail, not to the supply, so the rail read off the
+    waveform is the reference for its crossing level and its full-swing check.
+    """
+    time, value = _checked(time, value)
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError(f"no sample inside {start:g} to {stop:g} s")
+    top = float(value[inside].max())
+    if not top > 0:
+        raise MeasureError(f"the waveform never rises above zero inside {start:g} to {stop:g} s")
+    return top
+
+
 def full_swing_periods(time, value, vdd):
     """(start, stop) of each period between rising mid-supply crossings that swings below 25% and above 75% of vdd.
 
