@@ -1,15 +1,15 @@
 * ==============================================================================
 * figring.spice
-* Top level: four blocks and their wire loads
+* Top level: core, DAC, bias and driver
 * ==============================================================================
 
 .subckt figring VDD VSS VCTL IREF D0 D1 D2 D3 D4 D5 EN OUT
 
 * blocks
-XDAC    VDD VSS IREF D0 D1 D2 D3 D4 D5 EN ISUM IAUX  figring_dac
-XBIAS   VDD VSS VCTL ISUM IAUX VBP EN ENB            figring_bias
-XRING   VDD VSS VBP ENB RING                         figring_ring
-XDRIVER VDD VSS RING OUT                             figring_driver
+XCORE   VDD VSS VBP ENB RING IREF NR NF N0 N1 N2 N3 N4 N5 IAUX  figring_core
+XDAC    VDD VSS IREF D0 D1 D2 D3 D4 D5 EN ISUM NR NF N0 N1 N2 N3 N4 N5  figring_dac
+XBIAS   VDD VSS VCTL ISUM IAUX VBP EN ENB  figring_bias
+XDRIVER VDD VSS RING OUT ENB  figring_driver
 
 * estimated wire loads between blocks
 * Each is a route of 20 to 60 um on Metal2 at about 0.1 fF/um, plus vias.

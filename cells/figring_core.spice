@@ -1,12 +1,53 @@
 * ==============================================================================
 * figring_core.spice
-* Drawn core: DAC unit array
+* Drawn core: ring and DAC unit array
 * ==============================================================================
 
-* The ring (header, rail capacitor, inverters and hold devices) joins this
-* cell next. The unit cascodes, switches and bit logic stay in figring_dac.
+* ------------------------------------------------------------------------------
+* Ring inverter stage
+* ------------------------------------------------------------------------------
 
-.subckt figring_core VDD VSS IREF NR NF N0 N1 N2 N3 N4 N5 IAUX
+* The PMOS sits in an n-well tied to RAIL, so it carries no body effect.
+.subckt figring_ring_stage RAIL VSS IN OUT
+
+XMP  OUT  IN  RAIL  RAIL  sg13_lv_pmos  w=5.4u  l=0.13u  ng=4   $ 2x trial stage, 5.2 GHz plain at ss_cold
+XMN  OUT  IN  VSS   VSS   sg13_lv_nmos  w=3.6u  l=0.13u  ng=4   $ P/N 1.5
+
+.ends figring_ring_stage
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+* The DAC's cascodes, switches and bit logic stay in figring_dac.
+.subckt figring_core VDD VSS VBP ENB RING IREF NR NF N0 N1 N2 N3 N4 N5 IAUX
+
+* header
+* Wide enough to drop about 20 mV at 430 uA with VBP at VSS (ss_cold), which
+* the top of the range needs. Its gate is the bias generator's VBP.
+XMHEADER  RAIL  VBP  VDD  VDD  sg13_lv_pmos  w=120u  l=0.3u  ng=24   $ 5 um fingers, 6x the VBP diode
+
+* rail capacitor
+* NMOS in inversion under the rail, so the header carries the mean current.
+XMRAILCAP   VSS  RAIL  VSS  VSS  sg13_lv_nmos  w=10u  l=2.5u  ng=4   $ about 0.4 pF, rail settles in 2 ns
+
+* ring
+XSTAGE1  RAIL  VSS  NODE3  RING   figring_ring_stage
+XSTAGE2  RAIL  VSS  RING   NODE2  figring_ring_stage
+XSTAGE3  RAIL  VSS  NODE2  NODE3  figring_ring_stage
+
+* hold while disabled
+* RING and NODE3 are pulled low while the header is off, which releases into a
+* defined first edge. The rail then has no supply, so the hold has no DC path.
+XMHOLD1  RING   ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
+XMHOLD3  NODE3  ENB  VSS  VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ minimum, leakage only
+
+* ------------------------------------------------------------------------------
+* DAC unit array
+* ------------------------------------------------------------------------------
+
+* Every unit is one sg13_lv_pmos of 1 by 4 um on the common gate IREF, placed
+* common-centroid in the drawn array with a ring of dummies.
 
 * Reference units
 XUR_01     NR       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
@@ -35,6 +76,10 @@ XUF_1      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUF_2      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUF_3      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUF_4      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_5      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_6      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_7      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUF_8      NF       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 
 * D5 units
 XU5_01     N5       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
@@ -114,8 +159,10 @@ XU0_1      N0       IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 * Auxiliary units
 XUA_1      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUA_2      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUA_3      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
+XUA_4      IAUX     IREF     VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 
-* Dummy ring and spare cells
+* Dummy ring
 * Drain, gate, source and bulk on VDD, so every dummy is off.
 XUD_01     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUD_02     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
@@ -169,10 +216,4 @@ XUD_49     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUD_50     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUD_51     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 XUD_52     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_53     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_54     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_55     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_56     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_57     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
-XUD_58     VDD      VDD      VDD      VDD      sg13_lv_pmos w=1u   l=4u    ng=1
 .ends figring_core

@@ -3,7 +3,7 @@
 * AC-coupled three-inverter output driver
 * ==============================================================================
 
-.subckt figring_driver VDD VSS IN OUT
+.subckt figring_driver VDD VSS IN OUT ENB
 
 * ------------------------------------------------------------------------------
 * AC-coupled input
@@ -14,16 +14,17 @@
 * 50% duty. The top plate faces IN, so that the bottom plate's parasitic
 * loads the divider and not the ring. IN sees about 4.5 fF at tt.
 XCIN   IN     gate1         cap_cmim     w=3.5u   l=3.5u          $ 19 fF
-XRBIAS stage1 gate1  VSS    rhigh        w=0.5u   l=22u           $ about 70 kohm, 2 ns with XCIN
+XRBIAS stage1 gate1  VSS    rhigh        w=0.5u   l=44u           $ about 140 kohm, 3 ns with XCIN
 XPIN   gate1  VSS           cparasitic   c=0.6f                   $ bottom plate, estimate
 
 * ------------------------------------------------------------------------------
 * Inverter chain
 * ------------------------------------------------------------------------------
 
-* While EN is low the ring holds IN, but gate1 still sits at the threshold,
-* so the whole chain idles near mid-rail and draws 20 to 350 uA. The port
-* list carries no enable to cut it.
+* While EN is low, gate1 is pulled to VSS, because the coupling capacitor
+* cuts it off from the held ring and the chain would idle near mid-rail at
+* 20 to 350 uA. Only the bias resistor then draws current, under 10 uA.
+XMHOLD gate1  ENB    VSS VSS sg13_lv_nmos w=0.15u  l=0.13u  ng=1    $ minimum, 0.2 fF on gate1
 
 * first inverter
 XMN1 stage1 gate1  VSS VSS sg13_lv_nmos w=1.2u   l=0.13u  ng=2    $ P/N 1.5, threshold at VDD/2 within 1%
