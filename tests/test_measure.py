@@ -188,3 +188,31 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text, words):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="does not exist"):
         measure.read_wrdata(tmp_path / "none.txt")
+
+
+# Swing of a current-fed ring
+
+def rail_ring(top, stop=10e-9, step=2e-12, frequency=4e9):
+    time = np.arange(0, stop + step / 2, step)
+    return time, top / 2 * (1 - np.cos(2 * np.pi * frequency * time))
+
+
+def test_swing_top_is_the_rail_not_the_supply():
+    time, ring = rail_ring(0.7)
+    assert measure.swing_top(time, ring, 2e-9, 10e-9) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_ring_below_the_supply_is_measured_against_its_rail():
+    time, ring = rail_ring(0.7)
+    top = measure.swing_top(time, ring, 2e-9, 10e-9)
+    assert measure.window_frequency(time, ring, top, 2e-9, 10e-9).ghz == pytest.approx(4.0, abs=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.window_frequency(time, ring, 1.2, 2e-9, 10e-9)
+
+
+def test_swing_top_refuses_a_dead_or_empty_window():
+    time, ring = rail_ring(0.7)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_top(time, np.zeros_like(time), 2e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_top(time, ring, 20e-9, 30e-9)

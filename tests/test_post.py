@@ -87,7 +87,7 @@ def test_lsb_missing_code_fails(post, tmp_path):
 # osc
 
 def test_osc_frequency_and_power(post, tmp_path, capsys):
-    time, ring = waveform(lambda t: np.full_like(t, 4.0e9), 12e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 4.0e9), 16e-9)
     supply = np.full_like(time, -500e-6)
     write(tmp_path / "osc.txt", time, ring, supply)
     post["osc"]()
