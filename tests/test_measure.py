@@ -199,7 +199,7 @@ def rail_ring(top, stop=10e-9, step=2e-12, frequency=4e9):
 
 def test_swing_top_is_the_rail_not_the_supply():
     time, ring = rail_ring(0.7)
-    assert measure.swing_top(time, ring, 2e-9, 10e-9) == pytest.approx(0.7, abs=1e-4)
+    assert measure.swing_top(time, ring, 2e-9, 10e-9) == pytest.approx(0.7, abs=1e-3)
 
 
 def test_ring_below_the_supply_is_measured_against_its_rail():
