@@ -16,7 +16,7 @@ CORNER   ?= tt
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -41,7 +41,7 @@ tables:
 	$(PYTHON) -m figring.tables --corner $(CORNER)
 
 blocks:
-	$(PYTHON) -m figring.spice benches/blocks/ring_bias.sp --corner $(CORNER)
+	$(PYTHON) -m figring.spice benches/blocks/core_bias.sp --corner $(CORNER)
 	$(PYTHON) -m figring.spice benches/blocks/dac.sp       --corner $(CORNER)
 	$(PYTHON) -m figring.spice benches/blocks/driver.sp    --corner $(CORNER)
 

@@ -10,16 +10,21 @@
 .save v(xdut.ring) v(xdut.xcore.rail)
 
 * Each code starts from its own operating point, so no code inherits the last
-* one's bias. The rail starts where the code before it settled, because a rail
+* one's bias. The rail starts near where this code will settle, because a rail
 * released from the ring's balance point kicks the header gate, and that takes
-* 10 ns to settle. The rail's mean over the last 3 ns is taken, not its last
-* sample, which carries the ring's ripple. Code 0 runs twice, first to find
-* its rail.
+* 10 ns to settle. The start is the last two codes' rails extrapolated, each
+* the mean over its last 3 ns, since the last sample carries the ring's ripple
+* and the last code's rail alone sits one step low. Code 0 runs once first to
+* find its own rail.
 .control
 let index = 0
 tran 5p 8n
+meas tran railnow avg v(xdut.xcore.rail) from=5n to=8n
+set railprev = "$&railnow"
 while index < 64
-  meas tran railnext avg v(xdut.xcore.rail) from=5n to=8n
+  meas tran railnow avg v(xdut.xcore.rail) from=5n to=8n
+  let railnext = 2 * railnow - $railprev
+  set railprev = "$&railnow"
   alterparam railic = $&railnext
   destroy all
   alterparam code = $&index

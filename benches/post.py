@@ -12,8 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from figring import measure  # noqa: E402
-from figring.bench import SETTLE, figure, main  # noqa: E402
+from figring.bench import figure, main  # noqa: E402
 
+SETTLE         = 10e-9
 LSB_SETTLE     = 3e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10

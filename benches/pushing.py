@@ -16,10 +16,12 @@ HIGH_VDD  = 1.26
 
 def pushing():
     macro = bench.Macro()
-    code, _ = macro.trim(temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)
+    result = macro.trim(temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)
+    code = result.code
     low = macro.frequencies([code], 0.8, vdd=LOW_VDD, name="low")[code]
     high = macro.frequencies([code], 0.8, vdd=HIGH_VDD, name="high")[code]
     bench.figure("trim_code", code)
+    bench.figure("trim_outside_span", result.outside_span)
     bench.figure("f_low_supply_ghz", low)
     bench.figure("f_high_supply_ghz", high)
     bench.figure("pushing_ghz_per_v", abs(high - low) / (HIGH_VDD - LOW_VDD))

@@ -12,12 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from figring import bench, measure  # noqa: E402
 
-SWEEP_VCTL  = (0.5, 0.65, 0.8, 0.95, 1.1)
+SWEEP_VCTL  = (0.5, 0.65, 0.8, 0.9, 1.0, 1.1)
 BAND_GHZ    = (3.75, 4.0, 4.25)
 PERIODS     = 24
 
-# The coupling node settles with a time constant near 10 ns at ss, 105 C, so power runs are long.
-POWER_STOP  = 40e-9
+# The driver's self-biased input and the output coupling settle within 20 ns.
+POWER_STOP  = 30e-9
 
 
 def vctl_for(frequency, sweep):
@@ -43,7 +43,12 @@ def output(run, vdd):
 
 def trimmed():
     macro = bench.Macro()
-    code, measured = macro.trim()
+
+    # production trim at 25 C and 1.2 V with this corner's process
+    result = macro.trim(temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)
+    code = result.code
+
+    # output across the band at this corner's own supply and temperature
     runs = macro.run([bench.Setting(code, vctl) for vctl in SWEEP_VCTL], name="sweep")
     sweep = [(one.setting.vctl, bench.window(one).ghz) for one in runs]
     bench.say("V_CTL sweep: " + ", ".join(f"{vctl}:{ghz:.4f}" for vctl, ghz in sweep) + " GHz")
@@ -53,11 +58,12 @@ def trimmed():
         bench.say(f"V_CTL {setting.vctl:.4f} V: {ghz:.4f} GHz, {pout:.2f} dBm, H2 {second:.1f} dB, "
                   f"H3 {third:.1f} dB, {pdc:.3f} mW")
     bench.figure("trim_code", code)
-    bench.figure("f_centre_ghz", measured[code])
-    bench.figure("pout_min_dbm", min(result[1] for result in results))
-    bench.figure("pout_max_dbm", max(result[1] for result in results))
-    bench.figure("h2_rejection_db", min(result[2] for result in results))
-    bench.figure("h3_rejection_db", min(result[3] for result in results))
+    bench.figure("trim_outside_span", result.outside_span)
+    bench.figure("f_centre_ghz", result.measured[code])
+    bench.figure("pout_min_dbm", min(one[1] for one in results))
+    bench.figure("pout_max_dbm", max(one[1] for one in results))
+    bench.figure("h2_rejection_db", min(one[2] for one in results))
+    bench.figure("h3_rejection_db", min(one[3] for one in results))
     bench.figure("pdc_mw", results[-1][4])
 
 

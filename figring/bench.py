@@ -14,8 +14,8 @@ import numpy as np
 from . import measure, spice, trim
 
 MACRO        = spice.ROOT / "benches" / "macro.spice"
-SETTLE       = 10e-9
-STOP         = 16e-9
+SETTLE       = 14e-9
+STOP         = 20e-9
 STEP         = "2p"
 TRIM_TEMP    = 25.0
 TRIM_VDD     = 1.2

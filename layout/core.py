@@ -1,6 +1,6 @@
 # ==============================================================================
 # layout/core.py
-# Drawn core: common-centroid DAC unit array
+# Drawn core: ring and common-centroid DAC unit array
 # ==============================================================================
 
 import math
@@ -13,9 +13,9 @@ import gdstk
 # ------------------------------------------------------------------------------
 
 REFERENCE      = 20
-FLOOR          = 4
+FLOOR          = 8
 CODE           = {5: 32, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-AUXILIARY      = 2
+AUXILIARY      = 4
 
 # Rows of units inside the dummy ring; the column count follows from the units
 ROWS           = 5
@@ -117,6 +117,72 @@ WELL_BELOW     = -1000
 WELL_ABOVE     = 5000
 
 # ------------------------------------------------------------------------------
+# Ring, y from the array's n-well top and x from its left unit edge (nm)
+# ------------------------------------------------------------------------------
+
+# Fingers as the kit's PCells draw them; drains are wider where a Via1 lands
+END_DIFFUSION  = 340
+MID_DIFFUSION  = 380
+CONTACT_PITCH  = 340
+GATE_ENDCAP    = 180
+METAL_HALF     = 80
+DRAIN_HALF     = 105
+GATE_PAD       = (290, 320)
+
+# Header, its n-well joined to the array's
+HEADER_FINGERS = 24
+HEADER_WIDTH   = 5000
+HEADER_LENGTH  = 300
+HEADER_LEFT    = -5500
+HEADER_BOTTOM  = 160
+HEADER_BAR     = (5340, 5640)
+VBP_TRACK      = 5490
+VBP_HALF       = 140
+VBP_REACH      = 300
+# The VDD strap lies on the drain pads of the top dummy row, which are VDD.
+STRAP          = (PAD_BOTTOM - WELL_ABOVE, -70)
+RAIL_STRIP     = (5880, 6380)
+
+# Rail capacitor: fingers, finger width and length
+RAIL_CAPACITOR = (4, 2500, 2500)
+CAPACITOR_LEFT = 11800
+CAPACITOR_GATE = 3600
+RISER_INSET    = 300
+
+# Substrate tie and NMOS row
+TIE            = (260, 600)
+TIE_LEFT       = 11740
+TIE_PSD        = 30
+NMOS_BOTTOM    = 950
+
+# Inverter stages, 4 fingers each, neighbours sharing a source
+STAGE_LEFT     = 24300
+STAGE_FINGERS  = 4
+STAGE_LENGTH   = 130
+NMOS_WIDTH     = 900
+PMOS_WIDTH     = 1350
+# The node tracks keep 0.52 um apart, since at the minimum space each pair of
+# ring nodes coupled 2 fF and slowed the ring by 7%.
+NODE_GAP       = 2100
+NODE_TRACKS    = (330, 1050, 1770)
+GATE_BAR       = 160
+SPINE_HALF     = 150
+PMOS_PSD       = (180, 300)
+TAP_SPACE      = 30
+TAP_HEIGHT     = 360
+WELL_ENCLOSURE = 310
+TAP_ENCLOSURE  = 240
+
+# Hold NMOS, a vertical dogbone with a pad at each end
+HOLD_GAP       = 250
+HOLD_PITCH     = 600
+HOLD_PAD       = 300
+HOLD_WIDTH     = 150
+HOLD_LENGTH    = 130
+HOLD_GATE_X    = 600
+ENB_REACH      = 1400
+
+# ------------------------------------------------------------------------------
 # Substrate tie ring around the core
 # ------------------------------------------------------------------------------
 
@@ -139,12 +205,12 @@ def square(cell, layer, x, y, size):
     box(cell, layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
 
-def spread(start, stop):
+def spread(start, stop, pitch=TIE_CONTACT_PITCH):
     """Lower edges of contacts spread evenly over Activ from start to stop."""
     span = stop - start - 2 * CONTACT_INSET
-    count = max(1, (span - CONTACT) // TIE_CONTACT_PITCH + 1)
-    first = start + CONTACT_INSET + (span - CONTACT - (count - 1) * TIE_CONTACT_PITCH) // 2
-    return [first + index * TIE_CONTACT_PITCH for index in range(count)]
+    count = max(1, (span - CONTACT) // pitch + 1)
+    first = start + CONTACT_INSET + (span - CONTACT - (count - 1) * pitch) // 2
+    return [first + index * pitch for index in range(count)]
 
 
 def label(cell, layer, text, x, y):
@@ -341,6 +407,225 @@ class UnitArray:
 
 
 # ==============================================================================
+# Ring
+# ==============================================================================
+
+def finger_row(cell, x, y, fingers, width, length):
+    """Activ and S/D contacts of one row of fingers. Returns S/D centres and gate spans."""
+    right = x + 2 * END_DIFFUSION + fingers * length + (fingers - 1) * MID_DIFFUSION
+    box(cell, ACTIV, x, y, right, y + width)
+    gates = [(x + END_DIFFUSION + index * (length + MID_DIFFUSION),
+              x + END_DIFFUSION + index * (length + MID_DIFFUSION) + length) for index in range(fingers)]
+    centres = [x + CONTACT_INSET + CONTACT // 2] + [stop + MID_DIFFUSION // 2 for _, stop in gates[:-1]]
+    centres.append(right - CONTACT_INSET - CONTACT // 2)
+    rows = spread(y, y + width, CONTACT_PITCH)
+    for centre in centres:
+        for bottom in rows:
+            box(cell, CONT, centre - CONTACT // 2, bottom, centre + CONTACT // 2, bottom + CONTACT)
+    return centres, gates, (rows[0] - VIA_ENDCAP, rows[-1] + CONTACT + VIA_ENDCAP)
+
+
+def gate_pad(cell, x, y):
+    """Poly contact with a Metal1 pad, and a Via1 stacked on it."""
+    square(cell, CONT, x, y, CONTACT)
+    box(cell, METAL1, x - GATE_PAD[0] // 2, y - GATE_PAD[1] // 2, x + GATE_PAD[0] // 2, y + GATE_PAD[1] // 2)
+    square(cell, VIA1, x, y, VIA)
+
+
+class Ring:
+    """Header, rail capacitor, three inverter stages and the hold NMOS."""
+
+    def __init__(self):
+        self.nmos_top = NMOS_BOTTOM + NMOS_WIDTH
+        self.pmos_bottom = self.nmos_top + NODE_GAP
+        self.pmos_top = self.pmos_bottom + PMOS_WIDTH
+        self.tap = (self.pmos_top + PMOS_PSD[1] + TAP_SPACE, self.pmos_top + PMOS_PSD[1] + TAP_SPACE + TAP_HEIGHT)
+        self.tracks = {net: self.nmos_top + offset for net, offset in zip(("RING", "NODE2", "NODE3"), NODE_TRACKS)}
+        # Input and output of each stage, in order along x
+        self.stages = [("NODE3", "RING"), ("RING", "NODE2"), ("NODE2", "NODE3")]
+        self.holds = ["RING", "NODE3"]
+
+    # --------------------------------------------------------------------------
+    # Header
+    # --------------------------------------------------------------------------
+
+    def header(self, cell):
+        top = HEADER_BOTTOM + HEADER_WIDTH
+        centres, gates, contacts = finger_row(cell, HEADER_LEFT, HEADER_BOTTOM, HEADER_FINGERS, HEADER_WIDTH, HEADER_LENGTH)
+        right = centres[-1] + CONTACT // 2 + CONTACT_INSET
+
+        # Gate fingers joined by a bar above the Activ
+        for start, stop in gates:
+            box(cell, GATPOLY, start, HEADER_BOTTOM - GATE_ENDCAP, stop, HEADER_BAR[1])
+        box(cell, GATPOLY, gates[0][0], HEADER_BAR[0], gates[-1][1], HEADER_BAR[1])
+
+        # Sources down to the VDD strap, drains up to the rail strip. The strap
+        # ends on a whole pad, since a pad edge just beyond it makes a notch.
+        pad_right = UNIT_WIDTH - PAD_INSET
+        strap_right = math.ceil((right - pad_right) / COLUMN_PITCH) * COLUMN_PITCH + pad_right
+        box(cell, METAL1, HEADER_LEFT, STRAP[0], strap_right, STRAP[1])
+        for position, centre in enumerate(centres):
+            if position % 2 == 0:
+                box(cell, METAL1, centre - METAL_HALF, STRAP[0], centre + METAL_HALF, contacts[1])
+            else:
+                box(cell, METAL1, centre - METAL_HALF, contacts[0], centre + METAL_HALF, RAIL_STRIP[1])
+
+        # VBP contacts on the bar between drains, joined on Metal2
+        pads = centres[2:-2:2]
+        for x in pads:
+            gate_pad(cell, x, VBP_TRACK)
+        box(cell, METAL2, HEADER_LEFT - VBP_REACH, VBP_TRACK - VBP_HALF, pads[-1] + VIA // 2 + VIA_ENDCAP, VBP_TRACK + VBP_HALF)
+
+        # Implant and the n-well, which joins the array's
+        box(cell, PSD, HEADER_LEFT - PMOS_PSD[0], HEADER_BOTTOM - PMOS_PSD[1], right + PMOS_PSD[0], top + PMOS_PSD[1])
+        box(cell, NWELL, HEADER_LEFT - WELL_ENCLOSURE, HEADER_BOTTOM - WELL_ENCLOSURE, right + WELL_ENCLOSURE, top + WELL_ENCLOSURE)
+        return right
+
+    # --------------------------------------------------------------------------
+    # Rail capacitor
+    # --------------------------------------------------------------------------
+
+    def rail_capacitor(self, cell):
+        centres, gates, contacts = finger_row(cell, CAPACITOR_LEFT, NMOS_BOTTOM, *RAIL_CAPACITOR)
+
+        # Source and drain to the tie, gate up to the rail strip
+        for centre in centres:
+            box(cell, METAL1, centre - METAL_HALF, TIE[0], centre + METAL_HALF, contacts[1])
+        for start, stop in gates:
+            box(cell, GATPOLY, start, NMOS_BOTTOM - GATE_ENDCAP, stop, CAPACITOR_GATE + CONTACT + CONTACT_INSET)
+            for x in spread(start + RISER_INSET - CONTACT_INSET, stop - RISER_INSET + CONTACT_INSET):
+                box(cell, CONT, x, CAPACITOR_GATE, x + CONTACT, CAPACITOR_GATE + CONTACT)
+            box(cell, METAL1, start + RISER_INSET, CAPACITOR_GATE - VIA_ENDCAP, stop - RISER_INSET, RAIL_STRIP[1])
+
+    # --------------------------------------------------------------------------
+    # Inverter stages
+    # --------------------------------------------------------------------------
+
+    def inverters(self, cell):
+        fingers = STAGE_FINGERS * len(self.stages)
+        centres, gates, nmos_contacts = finger_row(cell, STAGE_LEFT, NMOS_BOTTOM, fingers, NMOS_WIDTH, STAGE_LENGTH)
+        _, _, pmos_contacts = finger_row(cell, STAGE_LEFT, self.pmos_bottom, fingers, PMOS_WIDTH, STAGE_LENGTH)
+        right = centres[-1] + CONTACT // 2 + CONTACT_INSET
+
+        # Fingers end in a bar beside their own Activ, so that no gate runs
+        # along the drains across the gap
+        nmos_bar = (self.nmos_top + GATE_ENDCAP, self.nmos_top + GATE_ENDCAP + GATE_BAR)
+        pmos_bar = (self.pmos_bottom - GATE_ENDCAP - GATE_BAR, self.pmos_bottom - GATE_ENDCAP)
+        for start, stop in gates:
+            box(cell, GATPOLY, start, NMOS_BOTTOM - GATE_ENDCAP, stop, nmos_bar[1])
+            box(cell, GATPOLY, start, pmos_bar[0], stop, self.pmos_top + GATE_ENDCAP)
+
+        # Sources: NMOS down to the tie, PMOS up to the well tap
+        for centre in centres[::2]:
+            box(cell, METAL1, centre - METAL_HALF, TIE[0], centre + METAL_HALF, nmos_contacts[1])
+            box(cell, METAL1, centre - METAL_HALF, pmos_contacts[0], centre + METAL_HALF, self.tap[1])
+
+        # Drains joined across the gap
+        for centre in centres[1::2]:
+            box(cell, METAL1, centre - DRAIN_HALF, nmos_contacts[0], centre + DRAIN_HALF, pmos_contacts[1])
+
+        # Each stage: bars joined by one spine between the drains, contacted on
+        # its input track, and drain vias on its output track
+        vias = []
+        for index, (node_in, node_out) in enumerate(self.stages):
+            first = index * STAGE_FINGERS
+            start, stop = gates[first][0], gates[first + STAGE_FINGERS - 1][1]
+            box(cell, GATPOLY, start, nmos_bar[0], stop, nmos_bar[1])
+            box(cell, GATPOLY, start, pmos_bar[0], stop, pmos_bar[1])
+            spine = centres[first + 2]
+            box(cell, GATPOLY, spine - SPINE_HALF, nmos_bar[0], spine + SPINE_HALF, pmos_bar[1])
+            gate_pad(cell, spine, self.tracks[node_in])
+            vias.append(spine)
+            for position in (first + 1, first + 3):
+                square(cell, VIA1, centres[position], self.tracks[node_out], VIA)
+                vias.append(centres[position])
+
+        # Implant, RAIL n-well and its tap
+        box(cell, PSD, STAGE_LEFT - PMOS_PSD[0], self.pmos_bottom - PMOS_PSD[1], right + PMOS_PSD[0], self.pmos_top + PMOS_PSD[1])
+        tap = (STAGE_LEFT - WELL_ENCLOSURE + TAP_ENCLOSURE, right + WELL_ENCLOSURE - TAP_ENCLOSURE)
+        box(cell, ACTIV, tap[0], self.tap[0], tap[1], self.tap[1])
+        for x in spread(*tap):
+            box(cell, CONT, x, (self.tap[0] + self.tap[1] - CONTACT) // 2, x + CONTACT, (self.tap[0] + self.tap[1] + CONTACT) // 2)
+        box(cell, METAL1, tap[0], self.tap[0], tap[1], RAIL_STRIP[1])
+        box(cell, NWELL, STAGE_LEFT - WELL_ENCLOSURE, self.pmos_bottom - WELL_ENCLOSURE, right + WELL_ENCLOSURE, self.tap[1] + TAP_ENCLOSURE)
+        return right, vias
+
+    # --------------------------------------------------------------------------
+    # Hold NMOS
+    # --------------------------------------------------------------------------
+
+    def hold(self, cell, left):
+        """RING and NODE3 to VSS, gate ENB. Returns the riser centres and the ENB via."""
+        source = (NMOS_BOTTOM, NMOS_BOTTOM + HOLD_PAD)
+        drain = (source[1] + 2 * CONTACT_INSET + HOLD_LENGTH, source[1] + 2 * CONTACT_INSET + HOLD_LENGTH + HOLD_PAD)
+        gate = (source[1] + CONTACT_INSET, source[1] + CONTACT_INSET + HOLD_LENGTH)
+        risers = []
+        for index, net in enumerate(self.holds):
+            x = left + index * HOLD_PITCH
+            centre = x + HOLD_PAD // 2
+            box(cell, ACTIV, x, source[0], x + HOLD_PAD, source[1])
+            box(cell, ACTIV, centre - HOLD_WIDTH // 2, source[1], centre + HOLD_WIDTH // 2, drain[0])
+            box(cell, ACTIV, x, drain[0], x + HOLD_PAD, drain[1])
+            for bottom, top in (source, drain):
+                square(cell, CONT, centre, (bottom + top) // 2, CONTACT)
+            box(cell, METAL1, centre - METAL_HALF, TIE[0], centre + METAL_HALF, (source[0] + source[1] + CONTACT) // 2 + VIA_ENDCAP)
+            track = self.tracks[net]
+            box(cell, METAL1, centre - DRAIN_HALF, (drain[0] + drain[1] - CONTACT) // 2 - VIA_ENDCAP, centre + DRAIN_HALF, track + VIA // 2 + VIA_ENDCAP)
+            square(cell, VIA1, centre, track, VIA)
+            risers.append(centre)
+
+        # One gate across both, contacted beyond the second
+        last = left + (len(self.holds) - 1) * HOLD_PITCH
+        enb = (last + HOLD_GATE_X, (gate[0] + gate[1]) // 2)
+        box(cell, GATPOLY, left + (HOLD_PAD - HOLD_WIDTH) // 2 - GATE_ENDCAP, gate[0], enb[0], gate[1])
+        box(cell, GATPOLY, enb[0] - HOLD_PAD // 2, enb[1] - HOLD_PAD // 2, enb[0] + HOLD_PAD // 2, enb[1] + HOLD_PAD // 2)
+        gate_pad(cell, *enb)
+        box(cell, METAL2, enb[0] - VIA // 2 - VIA_ENDCAP, enb[1] - TRACK_HALF, enb[0] + ENB_REACH, enb[1] + TRACK_HALF)
+        return risers, enb
+
+    # --------------------------------------------------------------------------
+    # Whole ring
+    # --------------------------------------------------------------------------
+
+    def draw(self, library, top, origin, tie_stop):
+        """Draws the ring as its own cell, placed in top at origin. Returns the extent in top.
+        The substrate tie runs on to tie_stop, given in top."""
+        cell = library.new_cell(f"{TOP}_ring")
+        header_right = self.header(cell)
+        self.rail_capacitor(cell)
+        stage_right, vias = self.inverters(cell)
+        risers, enb = self.hold(cell, stage_right + HOLD_GAP)
+
+        # Node tracks, all of one length
+        start = min(vias) - VIA // 2 - VIA_ENDCAP
+        stop = max(vias + risers) + VIA // 2 + VIA_ENDCAP
+        for y in self.tracks.values():
+            box(cell, METAL2, start, y - TRACK_HALF, stop, y + TRACK_HALF)
+
+        # Rail strip from the header's drains to the stages' well tap
+        box(cell, METAL1, HEADER_LEFT + END_DIFFUSION, RAIL_STRIP[0], stage_right, RAIL_STRIP[1])
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        extent = [round(value * 1000) for value in (x0, y0, x1, y1)]
+
+        # Substrate tie under the NMOS row, on to the ring
+        x, y = origin
+        tie_right = tie_stop - x
+        box(cell, ACTIV, TIE_LEFT, TIE[0], tie_right, TIE[1])
+        box(cell, METAL1, TIE_LEFT, TIE[0], tie_right, TIE[1])
+        box(cell, PSD, TIE_LEFT - TIE_PSD, TIE[0] - TIE_PSD, tie_right, TIE[1] + TIE_PSD)
+        for left in spread(TIE_LEFT, tie_right):
+            box(cell, CONT, left, (TIE[0] + TIE[1] - CONTACT) // 2, left + CONTACT, (TIE[0] + TIE[1] + CONTACT) // 2)
+
+        # Placement and labels in the top cell
+        top.add(gdstk.Reference(cell, (x / 1000, y / 1000)))
+        label(top, METAL2, "VBP", x + HEADER_LEFT - VBP_REACH // 2, y + VBP_TRACK)
+        label(top, METAL2, "ENB", x + enb[0] + ENB_REACH - VIA, y + enb[1])
+        label(top, METAL2, "RING", x + stop - VIA, y + self.tracks["RING"])
+        label(top, METAL1, "RAIL", x + header_right + END_DIFFUSION, y + (RAIL_STRIP[0] + RAIL_STRIP[1]) // 2)
+        return (x + extent[0], y + extent[1], x + extent[2], y + extent[3])
+
+
+# ==============================================================================
 # Substrate tie ring
 # ==============================================================================
 
@@ -375,9 +660,12 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(TOP)
 
-    # Parts
+    # Parts: the ring above the array, from its n-well top
     array = UnitArray(GROUPS, ROWS)
-    extent = array.draw(library, top, (0, 0))
+    units = array.draw(library, top, (0, 0))
+    ring = Ring()
+    parts = ring.draw(library, top, (0, units[3]), units[2] + RING_GAP)
+    extent = (min(units[0], parts[0]), min(units[1], parts[1]), max(units[2], parts[2]), max(units[3], parts[3]))
 
     # Substrate ring around every part
     substrate_ring(top, extent)
@@ -390,6 +678,8 @@ def main():
     print(f"{array.rows} x {array.columns} units in a ring of dummies, {array.dummies()} dummies, "
           f"unit pitch {COLUMN_PITCH / 1000:g} x {ROW_PITCH / 1000:g} um")
     print(f"core {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"ring above the array, {(parts[2] - parts[0]) / 1000:.2f} x {(parts[3] - parts[1]) / 1000:.2f} um: "
+          f"header, rail capacitor, {len(ring.stages)} stages and {len(ring.holds)} hold NMOS")
     print(array.map())
 
 

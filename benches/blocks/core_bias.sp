@@ -1,17 +1,19 @@
-figring ring core and bias generator block deck
+figring core and bias generator block deck
 * ==============================================================================
-* ring_bias.sp
-* Ring and bias frequency, current and settling
+* core_bias.sp
+* Core and bias frequency, current and settling
 * ==============================================================================
 
 .include $ROOT/cells/figring_bias.spice
-.include $ROOT/cells/figring_ring.spice
+.include $ROOT/cells/figring_core.spice
+.include $ROOT/cells/figring_driver.spice
+.include $ROOT/benches/antenna.spice
 
 * ------------------------------------------------------------------------------
 * Settings
 * ------------------------------------------------------------------------------
 
-.param idac  = 18u    $ code 32
+.param idac  = 20u    $ code 32 and 8 floor units
 .param vctl  = 0.8
 
 * ------------------------------------------------------------------------------
@@ -37,29 +39,29 @@ RCONTROL  CTLSOURCE  VCTL  10k
 CCONTROL  VCTL       0     1p
 
 * trim DAC outputs
-* The stand-ins are ideal current sources with no parallel resistor, because
-* 1 Mohm would add 0.5 to 0.8 uA, more than one DAC unit. ISUM follows EN,
-* since the DAC steers every unit to VSS while EN is low.
-IDAC  VDD  ISUM  PULSE(0 {idac} 10n 50p 50p 1 2)
-IAUX  VDD  IAUX  1u
+* The steering stand-in is an ideal current source with no parallel resistor,
+* because 1 Mohm would add 0.5 to 0.8 uA, more than one DAC unit. ISUM follows
+* EN, since the DAC steers every unit to VSS while EN is low. The core's own
+* units give IAUX, with the reference units as a diode on IREF.
+IDAC    VDD   ISUM  PULSE(0 {idac} 10n 50p 50p 1 2)
+IREFS   IREF  0     10u
+VDRAINS DRAINS 0    0.6
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 
-XBIAS  VDDBIAS  0  VCTL  ISUM  IAUX  VBP  VBN  EN  ENB  figring_bias
-XRING  VDDRING  0  VBP   VBN   EN    ENB  RING           figring_ring
-
-* driver input
-XMDRIVERP  DRIVER  RING  VDD  VDD  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-XMDRIVERN  DRIVER  RING  0    0    sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
+XBIAS    VDDBIAS  0  VCTL  ISUM  IAUX  VBP  EN  ENB  figring_bias
+XCORE    VDDRING  0  VBP   ENB   RING  IREF  IREF  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  IAUX  figring_core
+XDRIVER  VDD      0  RING  OUT   ENB   figring_driver
+XANTENNA OUT      0  figring_antenna
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .option method=gear reltol=1e-4
-.save v(RING) v(ISUM) i(VSENSERING) i(VSENSEBIAS) v(VDDRING)
+.save v(RING) v(ISUM) i(VSENSERING) i(VSENSEBIAS) v(VDDRING) v(xcore.rail)
 
 .control
 set num_threads=1
@@ -67,7 +69,7 @@ set num_threads=1
 * settings
 * The first setting keeps the deck's idac and vctl, so its two entries
 * below are placeholders. The others are code 0 at 0.5 V and code 63 at 1.1 V.
-compose idacs values 0 2e-6 33.5e-6
+compose idacs values 0 4e-6 35.5e-6
 compose vctls values 0 0.5 1.1
 compose stops values 60e-9 150e-9 60e-9
 set tags = ( main low high )
@@ -89,7 +91,7 @@ foreach tag $tags
   * count rising crossings
   * A failed measure keeps its old value, so each one is preset to -1
   * and the count stops at the first that does not find its edge.
-  let half = 0.5 * mean(v(vddring))
+  let half = 0.5 * mean(v(xcore.rail))
   let count = 0
   let edge = 1
   while edge < 2000
