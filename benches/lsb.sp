@@ -18,18 +18,18 @@
 * find its own rail.
 .control
 let index = 0
-tran 5p 8n
-meas tran railnow avg v(xdut.xcore.rail) from=5n to=8n
+tran 5p 9n
+meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
 set railprev = "$&railnow"
 while index < 64
-  meas tran railnow avg v(xdut.xcore.rail) from=5n to=8n
+  meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
   let railnext = 2 * railnow - $railprev
   set railprev = "$&railnow"
   alterparam railic = $&railnext
   destroy all
   alterparam code = $&index
   reset
-  tran 5p 8n
+  tran 5p 9n
   wrdata lsb_$&index v(xdut.ring)
   let index = index + 1
 end

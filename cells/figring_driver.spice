@@ -14,7 +14,7 @@
 * 50% duty. The top plate faces IN, so that the bottom plate's parasitic
 * loads the divider and not the ring. IN sees about 4.5 fF at tt.
 XCIN   IN     gate1         cap_cmim     w=3.5u   l=3.5u          $ 19 fF
-XRBIAS stage1 gate1  VSS    rhigh        w=0.5u   l=44u           $ about 140 kohm, 3 ns with XCIN
+XRBIAS stage1 gate1  VSS    rhigh        w=0.5u   l=22u           $ about 70 kohm, 2 ns with XCIN
 XPIN   gate1  VSS           cparasitic   c=0.6f                   $ bottom plate, estimate
 
 * ------------------------------------------------------------------------------
@@ -23,7 +23,7 @@ XPIN   gate1  VSS           cparasitic   c=0.6f                   $ bottom plate
 
 * While EN is low, gate1 is pulled to VSS, because the coupling capacitor
 * cuts it off from the held ring and the chain would idle near mid-rail at
-* 20 to 350 uA. Only the bias resistor then draws current, under 10 uA.
+* 20 to 350 uA. Only the bias resistor then draws current, about 17 uA.
 XMHOLD gate1  ENB    VSS VSS sg13_lv_nmos w=0.15u  l=0.13u  ng=1    $ minimum, 0.2 fF on gate1
 
 * first inverter
@@ -59,5 +59,15 @@ XMD1   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35   $ about 2.5 
 XMD2   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
 XMD3   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
 XMD4   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+
+* package resonance damper
+* The 2 nH of package with the 10 pF above rings near 1.6 GHz with a Q near
+* 14, and each start of the ring left that ringing on the frequency for 10 ns.
+* A second capacitor behind about the resonance's own impedance damps it.
+XRDAMP VDD    DAMP   VSS    rppd         w=20u    l=1.1u          $ about 14 ohm
+XMD5   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD6   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD7   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD8   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
 
 .ends figring_driver

@@ -113,6 +113,9 @@ that now covers it. A case whose cover does not exist yet says so and stands in
 2. Review of the first-cut changes
 ----------------------------------
 
+The findings of this section belong to the first cut's shared-starving ring, which the
+current-fed ring of section 3 replaced. Each row's status is given in section 3.
+
 The first cut departed from the plan in two places. The ring's three stages share one
 starving pair, because a pair in each stage stopped at ff, 105 C and low current (see
 ``doc/failures/ring-per-stage-starving.rst``). The triode NMOS of the bias generator has its
@@ -166,3 +169,85 @@ are open in this first cut and stand in ``signoff/pending``.
        take the upper tuning from the fix of A1.
      - Bench band at ss with 105 C (row band_high). A bias sweep at five corners is not
        written yet.
+
+3. Second review: the current-fed ring
+--------------------------------------
+
+The first cut ran from the supply and spread by 1.95 GHz over process, so the plan was
+revised to a current-fed ring: one PMOS header, a decoupled rail, a triode drain derived from
+the reference current, an AC-coupled self-biased driver input and an iterating trim search.
+A reviewer with no part in the revision worked cases through it by hand. The table keeps the
+findings with the fix as built and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Code 63 at V_CTL 1.1 V cannot raise the header current enough for 5.1 GHz at ss,
+       because the header runs out of drop (hand estimate 4.6 GHz at 105 C, 5.0 GHz at
+       -40 C).
+     - high
+     - The header is 120 um wide (24 fingers of 5 um, L 0.3 um) and drops about 20 mV at
+       the plain ring's current with its gate at VSS. A comparator in the bias generator
+       pulls the header gate to VSS once V_CTL passes five sixths of VDD, a threshold set
+       by a resistor ratio.
+     - Bench range at every corner (row range_high), and once at ss, 105 C, 1.14 V as a
+       crossing run.
+   * - S2
+     - A larger driver input slows the ring, and the output stage alone spreads more than
+       the power line allows.
+     - high
+     - The dummies are gone and the whole driver load sits on RING. The driver input is
+       AC-coupled through 19 fF into a self-biased first inverter (about 4.5 fF seen from
+       RING), and the chain is sized at ss, 105 C, 1.14 V with the real ring swing.
+     - Bench trimmed at every corner and at both crossings (rows pout_min, pout_max,
+       h2_rejection, h3_rejection and the four crossing rows). The driver block deck at
+       the crossings and with the rail 0.1 V off.
+   * - S3
+     - rppd at wcs with ff devices pushes 4.0 GHz below code 0.
+     - high
+     - The trim reach is sized at the locked corners with room for the crossed pairings.
+       Beyond code 0 or 63 the search returns the end code with a flag that the benches
+       print as trim_outside_span.
+     - ``tests/test_trim.py`` (both end codes). Bench band once with the passives crossed.
+   * - S4
+     - An I_CTL share of 0.4 gives a step over 60 MHz at code 0 at the worst corner.
+     - high
+     - Eight floor units and a share near 0.6 at code 32, tt.
+     - Bench lsb at every corner and in ten samples (rows lsb_step, lsb_monotonic and both
+       mismatch rows).
+   * - S5
+     - The triode drain moves with I_CTL, because it sits at the cascode gate less the
+       cascode's own V_GS.
+     - medium
+     - The cascode gate is IAUX times rppd plus a replica diode carrying half of I_CTL at
+       the cascode's density; a sink below the replica removes that half again, so the
+       resistor carries IAUX alone. The drain stays within 0.226 to 0.236 V from V_CTL 0.5
+       to 1.1 V at tt.
+     - The core and bias block deck at every corner and crossing. The budget line of 1.8
+       for I_CTL(1.1 V) over I_CTL(0.8 V) is missed (see
+       ``doc/failures/bias-triode-mobility.rst``) and listed.
+   * - A1
+     - Shared starving rails leave the starving devices in triode.
+     - high
+     - Closed by the current-fed ring, whose header carries the mean current behind a
+       decoupled rail.
+     - Bench pushing (stretch row supply_pushing) and bench band (rows band_low and
+       band_high).
+   * - A2
+     - The ring's centre below VDD/2 moves the driver's duty cycle.
+     - high
+     - Closed by the self-biased AC-coupled input. The driver block deck gives 49.3 to
+       51.4% duty at every corner and crossing.
+     - Bench trimmed (rows h2_rejection and h3_rejection).
+   * - A4
+     - The triode drain spreads from 0.14 to 0.42 V over corners.
+     - medium
+     - Closed by the reference-derived drain of S5.
+     - The core and bias block deck at every corner and crossing.

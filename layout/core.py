@@ -149,38 +149,53 @@ CAPACITOR_LEFT = 11800
 CAPACITOR_GATE = 3600
 RISER_INSET    = 300
 
-# Substrate tie and NMOS row
+# Substrate tie and rail capacitor row
 TIE            = (260, 600)
 TIE_LEFT       = 11740
 TIE_PSD        = 30
 NMOS_BOTTOM    = 950
 
-# Inverter stages, 4 fingers each, neighbours sharing a source
+# Inverter stages, 4 fingers each, neighbours sharing a source. Each finger
+# runs unbroken from the NMOS to the PMOS, as in a standard cell. Ring nodes
+# stay short and apart, since in a three-stage ring every coupling lies
+# between one stage's input and output and loads it about twice over.
 STAGE_LEFT     = 24300
+STAGE_BOTTOM   = 2000
 STAGE_FINGERS  = 4
 STAGE_LENGTH   = 130
 NMOS_WIDTH     = 900
 PMOS_WIDTH     = 1350
-# The node tracks keep 0.52 um apart, since at the minimum space each pair of
-# ring nodes coupled 2 fF and slowed the ring by 7%.
-NODE_GAP       = 2100
-NODE_TRACKS    = (330, 1050, 1770)
-GATE_BAR       = 160
-SPINE_HALF     = 150
+STAGE_GAP      = 660
+STRAP_HALF     = 80
 PMOS_PSD       = (180, 300)
-TAP_SPACE      = 30
-TAP_HEIGHT     = 360
 WELL_ENCLOSURE = 310
 TAP_ENCLOSURE  = 240
 
-# Hold NMOS, a vertical dogbone with a pad at each end
-HOLD_GAP       = 250
-HOLD_PITCH     = 600
+# Gap, y from the NMOS top. Each node's Metal1 join runs from its stage's
+# drains to the next stage's contact beside their shared source, over the
+# gate bar of its own stage after the first; x from the source centre.
+JOIN           = (250, 410)
+GAP_POLY       = (180, 480)
+GAP_METAL      = (200, 460)
+GAP_POLY_X     = (20, 320)
+GAP_CONTACT_X  = (90, 250)
+
+# Above the PMOS, y from its top: the first stage's gate bar and contact,
+# where the wrap node arrives on Metal2, then the RAIL tap
+TOP_BAR        = (300, 460)
+TOP_POLY       = (300, 600)
+TOP_CONTACT    = 450
+TOP_METAL      = (215, 105)       # half sizes, wide for the Metal1 minimum area
+TAP            = (700, 1060)
+TAP_METAL      = 750
+
+# Hold NMOS under the outer drains, a vertical dogbone, y from the NMOS bottom
+HOLD_DRAIN_TOP = -280
 HOLD_PAD       = 300
 HOLD_WIDTH     = 150
 HOLD_LENGTH    = 130
-HOLD_GATE_X    = 600
-ENB_REACH      = 1400
+ENB_X          = 500              # beyond the last source
+ENB_METAL      = 150              # half size, for the Metal1 minimum area
 
 # ------------------------------------------------------------------------------
 # Substrate tie ring around the core
@@ -436,11 +451,11 @@ class Ring:
     """Header, rail capacitor, three inverter stages and the hold NMOS."""
 
     def __init__(self):
-        self.nmos_top = NMOS_BOTTOM + NMOS_WIDTH
-        self.pmos_bottom = self.nmos_top + NODE_GAP
+        self.nmos_top = STAGE_BOTTOM + NMOS_WIDTH
+        self.pmos_bottom = self.nmos_top + STAGE_GAP
         self.pmos_top = self.pmos_bottom + PMOS_WIDTH
-        self.tap = (self.pmos_top + PMOS_PSD[1] + TAP_SPACE, self.pmos_top + PMOS_PSD[1] + TAP_SPACE + TAP_HEIGHT)
-        self.tracks = {net: self.nmos_top + offset for net, offset in zip(("RING", "NODE2", "NODE3"), NODE_TRACKS)}
+        self.join = (self.nmos_top + JOIN[0], self.nmos_top + JOIN[1])
+        self.tap = (self.pmos_top + TAP[0], self.pmos_top + TAP[1])
         # Input and output of each stage, in order along x
         self.stages = [("NODE3", "RING"), ("RING", "NODE2"), ("NODE2", "NODE3")]
         self.holds = ["RING", "NODE3"]
@@ -502,43 +517,64 @@ class Ring:
     # --------------------------------------------------------------------------
 
     def inverters(self, cell):
+        """Returns the right Activ edge, the S/D centres and the NMOS contact span."""
         fingers = STAGE_FINGERS * len(self.stages)
-        centres, gates, nmos_contacts = finger_row(cell, STAGE_LEFT, NMOS_BOTTOM, fingers, NMOS_WIDTH, STAGE_LENGTH)
+        centres, gates, nmos_contacts = finger_row(cell, STAGE_LEFT, STAGE_BOTTOM, fingers, NMOS_WIDTH, STAGE_LENGTH)
         _, _, pmos_contacts = finger_row(cell, STAGE_LEFT, self.pmos_bottom, fingers, PMOS_WIDTH, STAGE_LENGTH)
         right = centres[-1] + CONTACT // 2 + CONTACT_INSET
+        top_bar = (self.pmos_top + TOP_BAR[0], self.pmos_top + TOP_BAR[1])
 
-        # Fingers end in a bar beside their own Activ, so that no gate runs
-        # along the drains across the gap
-        nmos_bar = (self.nmos_top + GATE_ENDCAP, self.nmos_top + GATE_ENDCAP + GATE_BAR)
-        pmos_bar = (self.pmos_bottom - GATE_ENDCAP - GATE_BAR, self.pmos_bottom - GATE_ENDCAP)
-        for start, stop in gates:
-            box(cell, GATPOLY, start, NMOS_BOTTOM - GATE_ENDCAP, stop, nmos_bar[1])
-            box(cell, GATPOLY, start, pmos_bar[0], stop, self.pmos_top + GATE_ENDCAP)
-
-        # Sources: NMOS down to the tie, PMOS up to the well tap
+        # Sources: NMOS down to the tie, PMOS up to the tap
         for centre in centres[::2]:
             box(cell, METAL1, centre - METAL_HALF, TIE[0], centre + METAL_HALF, nmos_contacts[1])
-            box(cell, METAL1, centre - METAL_HALF, pmos_contacts[0], centre + METAL_HALF, self.tap[1])
+            box(cell, METAL1, centre - METAL_HALF, pmos_contacts[0], centre + METAL_HALF, self.pmos_top + TAP_METAL)
 
-        # Drains joined across the gap
+        # Drain straps from the NMOS to the PMOS contacts
         for centre in centres[1::2]:
-            box(cell, METAL1, centre - DRAIN_HALF, nmos_contacts[0], centre + DRAIN_HALF, pmos_contacts[1])
+            box(cell, METAL1, centre - STRAP_HALF, nmos_contacts[0], centre + STRAP_HALF, pmos_contacts[1])
 
-        # Each stage: bars joined by one spine between the drains, contacted on
-        # its input track, and drain vias on its output track
-        vias = []
-        for index, (node_in, node_out) in enumerate(self.stages):
+        for index in range(len(self.stages)):
             first = index * STAGE_FINGERS
-            start, stop = gates[first][0], gates[first + STAGE_FINGERS - 1][1]
-            box(cell, GATPOLY, start, nmos_bar[0], stop, nmos_bar[1])
-            box(cell, GATPOLY, start, pmos_bar[0], stop, pmos_bar[1])
-            spine = centres[first + 2]
-            box(cell, GATPOLY, spine - SPINE_HALF, nmos_bar[0], spine + SPINE_HALF, pmos_bar[1])
-            gate_pad(cell, spine, self.tracks[node_in])
-            vias.append(spine)
-            for position in (first + 1, first + 3):
-                square(cell, VIA1, centres[position], self.tracks[node_out], VIA)
-                vias.append(centres[position])
+            source = centres[first]
+            drains = (centres[first + 1], centres[first + 3])
+            last_gate = gates[first + STAGE_FINGERS - 1][1]
+
+            # Fingers; the first stage's run on to its bar above the PMOS
+            finger_top = top_bar[1] if index == 0 else self.pmos_top + GATE_ENDCAP
+            for start, stop in gates[first:first + STAGE_FINGERS]:
+                box(cell, GATPOLY, start, STAGE_BOTTOM - GATE_ENDCAP, stop, finger_top)
+
+            if index == 0:
+                # Bar and contact above the PMOS, over the second drain
+                x, y = drains[1], self.pmos_top + TOP_CONTACT
+                box(cell, GATPOLY, gates[first][0], top_bar[0], last_gate, top_bar[1])
+                box(cell, GATPOLY, x - CONTACT // 2 - CONTACT_INSET, self.pmos_top + TOP_POLY[0], x + CONTACT // 2 + CONTACT_INSET, self.pmos_top + TOP_POLY[1])
+                square(cell, CONT, x, y, CONTACT)
+                box(cell, METAL1, x - TOP_METAL[0], y - TOP_METAL[1], x + TOP_METAL[0], y + TOP_METAL[1])
+                square(cell, VIA1, x, y, VIA)
+            else:
+                # Bar under the join and contact beside the shared source
+                box(cell, GATPOLY, source + GAP_POLY_X[0], self.join[0], last_gate, self.join[1])
+                box(cell, GATPOLY, source + GAP_POLY_X[0], self.nmos_top + GAP_POLY[0], source + GAP_POLY_X[1], self.nmos_top + GAP_POLY[1])
+                box(cell, CONT, source + GAP_CONTACT_X[0], self.join[0], source + GAP_CONTACT_X[1], self.join[1])
+                box(cell, METAL1, source + GAP_CONTACT_X[0], self.nmos_top + GAP_METAL[0], source + GAP_CONTACT_X[1], self.nmos_top + GAP_METAL[1])
+
+            # Output join, on to the next stage's contact
+            if index + 1 < len(self.stages):
+                end = centres[first + STAGE_FINGERS] + GAP_CONTACT_X[1]
+            else:
+                end = drains[1] + STRAP_HALF
+            box(cell, METAL1, drains[0] - STRAP_HALF, self.join[0], end, self.join[1])
+
+        # Wrap node: the last stage's first drain up on Metal2 and back over
+        # the PMOS row to the first stage's contact
+        x = centres[2 * STAGE_FINGERS + 1]
+        y = pmos_contacts[1] - VIA_ENDCAP - CONTACT // 2
+        top = self.pmos_top + TOP_CONTACT
+        box(cell, METAL1, x - DRAIN_HALF, y - VIA // 2 - VIA_ENDCAP, x + DRAIN_HALF, y + VIA // 2 + VIA_ENDCAP)
+        square(cell, VIA1, x, y, VIA)
+        box(cell, METAL2, x - TRACK_HALF, y - VIA // 2 - VIA_ENDCAP, x + TRACK_HALF, top + TRACK_HALF)
+        box(cell, METAL2, centres[3] - VIA // 2 - VIA_ENDCAP, top - TRACK_HALF, x + TRACK_HALF, top + TRACK_HALF)
 
         # Implant, RAIL n-well and its tap
         box(cell, PSD, STAGE_LEFT - PMOS_PSD[0], self.pmos_bottom - PMOS_PSD[1], right + PMOS_PSD[0], self.pmos_top + PMOS_PSD[1])
@@ -546,42 +582,39 @@ class Ring:
         box(cell, ACTIV, tap[0], self.tap[0], tap[1], self.tap[1])
         for x in spread(*tap):
             box(cell, CONT, x, (self.tap[0] + self.tap[1] - CONTACT) // 2, x + CONTACT, (self.tap[0] + self.tap[1] + CONTACT) // 2)
-        box(cell, METAL1, tap[0], self.tap[0], tap[1], RAIL_STRIP[1])
+        box(cell, METAL1, tap[0], self.pmos_top + TAP_METAL, tap[1], RAIL_STRIP[1])
         box(cell, NWELL, STAGE_LEFT - WELL_ENCLOSURE, self.pmos_bottom - WELL_ENCLOSURE, right + WELL_ENCLOSURE, self.tap[1] + TAP_ENCLOSURE)
-        return right, vias
+        return right, centres, nmos_contacts
 
     # --------------------------------------------------------------------------
     # Hold NMOS
     # --------------------------------------------------------------------------
 
-    def hold(self, cell, left):
-        """RING and NODE3 to VSS, gate ENB. Returns the riser centres and the ENB via."""
-        source = (NMOS_BOTTOM, NMOS_BOTTOM + HOLD_PAD)
-        drain = (source[1] + 2 * CONTACT_INSET + HOLD_LENGTH, source[1] + 2 * CONTACT_INSET + HOLD_LENGTH + HOLD_PAD)
-        gate = (source[1] + CONTACT_INSET, source[1] + CONTACT_INSET + HOLD_LENGTH)
-        risers = []
-        for index, net in enumerate(self.holds):
-            x = left + index * HOLD_PITCH
-            centre = x + HOLD_PAD // 2
-            box(cell, ACTIV, x, source[0], x + HOLD_PAD, source[1])
-            box(cell, ACTIV, centre - HOLD_WIDTH // 2, source[1], centre + HOLD_WIDTH // 2, drain[0])
-            box(cell, ACTIV, x, drain[0], x + HOLD_PAD, drain[1])
+    def hold(self, cell, centres, nmos_contacts):
+        """RING and NODE3 to VSS under the outer drains, gate ENB. Returns the ENB contact."""
+        drain = (STAGE_BOTTOM + HOLD_DRAIN_TOP - HOLD_PAD, STAGE_BOTTOM + HOLD_DRAIN_TOP)
+        gate = (drain[0] - CONTACT_INSET - HOLD_LENGTH, drain[0] - CONTACT_INSET)
+        source = (gate[0] - CONTACT_INSET - HOLD_PAD, gate[0] - CONTACT_INSET)
+        drains = {"RING": centres[1], "NODE3": centres[-2]}
+        for net in self.holds:
+            x = drains[net]
+            box(cell, ACTIV, x - HOLD_PAD // 2, source[0], x + HOLD_PAD // 2, source[1])
+            box(cell, ACTIV, x - HOLD_WIDTH // 2, source[1], x + HOLD_WIDTH // 2, drain[0])
+            box(cell, ACTIV, x - HOLD_PAD // 2, drain[0], x + HOLD_PAD // 2, drain[1])
             for bottom, top in (source, drain):
-                square(cell, CONT, centre, (bottom + top) // 2, CONTACT)
-            box(cell, METAL1, centre - METAL_HALF, TIE[0], centre + METAL_HALF, (source[0] + source[1] + CONTACT) // 2 + VIA_ENDCAP)
-            track = self.tracks[net]
-            box(cell, METAL1, centre - DRAIN_HALF, (drain[0] + drain[1] - CONTACT) // 2 - VIA_ENDCAP, centre + DRAIN_HALF, track + VIA // 2 + VIA_ENDCAP)
-            square(cell, VIA1, centre, track, VIA)
-            risers.append(centre)
+                square(cell, CONT, x, (bottom + top) // 2, CONTACT)
 
-        # One gate across both, contacted beyond the second
-        last = left + (len(self.holds) - 1) * HOLD_PITCH
-        enb = (last + HOLD_GATE_X, (gate[0] + gate[1]) // 2)
-        box(cell, GATPOLY, left + (HOLD_PAD - HOLD_WIDTH) // 2 - GATE_ENDCAP, gate[0], enb[0], gate[1])
-        box(cell, GATPOLY, enb[0] - HOLD_PAD // 2, enb[1] - HOLD_PAD // 2, enb[0] + HOLD_PAD // 2, enb[1] + HOLD_PAD // 2)
-        gate_pad(cell, *enb)
-        box(cell, METAL2, enb[0] - VIA // 2 - VIA_ENDCAP, enb[1] - TRACK_HALF, enb[0] + ENB_REACH, enb[1] + TRACK_HALF)
-        return risers, enb
+            # Source down to the tie, drain strap on down to the drain
+            box(cell, METAL1, x - METAL_HALF, TIE[0], x + METAL_HALF, (source[0] + source[1] + CONTACT) // 2 + VIA_ENDCAP)
+            box(cell, METAL1, x - STRAP_HALF, (drain[0] + drain[1] - CONTACT) // 2 - VIA_ENDCAP, x + STRAP_HALF, nmos_contacts[0])
+
+        # One gate under the stages, contacted beyond the last source
+        enb = (centres[-1] + ENB_X, (gate[0] + gate[1]) // 2)
+        box(cell, GATPOLY, drains["RING"] - HOLD_WIDTH // 2 - GATE_ENDCAP, gate[0], enb[0], gate[1])
+        square(cell, GATPOLY, enb[0], enb[1], HOLD_PAD)
+        square(cell, CONT, enb[0], enb[1], CONTACT)
+        square(cell, METAL1, enb[0], enb[1], 2 * ENB_METAL)
+        return enb
 
     # --------------------------------------------------------------------------
     # Whole ring
@@ -593,14 +626,8 @@ class Ring:
         cell = library.new_cell(f"{TOP}_ring")
         header_right = self.header(cell)
         self.rail_capacitor(cell)
-        stage_right, vias = self.inverters(cell)
-        risers, enb = self.hold(cell, stage_right + HOLD_GAP)
-
-        # Node tracks, all of one length
-        start = min(vias) - VIA // 2 - VIA_ENDCAP
-        stop = max(vias + risers) + VIA // 2 + VIA_ENDCAP
-        for y in self.tracks.values():
-            box(cell, METAL2, start, y - TRACK_HALF, stop, y + TRACK_HALF)
+        stage_right, centres, nmos_contacts = self.inverters(cell)
+        enb = self.hold(cell, centres, nmos_contacts)
 
         # Rail strip from the header's drains to the stages' well tap
         box(cell, METAL1, HEADER_LEFT + END_DIFFUSION, RAIL_STRIP[0], stage_right, RAIL_STRIP[1])
@@ -619,8 +646,8 @@ class Ring:
         # Placement and labels in the top cell
         top.add(gdstk.Reference(cell, (x / 1000, y / 1000)))
         label(top, METAL2, "VBP", x + HEADER_LEFT - VBP_REACH // 2, y + VBP_TRACK)
-        label(top, METAL2, "ENB", x + enb[0] + ENB_REACH - VIA, y + enb[1])
-        label(top, METAL2, "RING", x + stop - VIA, y + self.tracks["RING"])
+        label(top, METAL1, "ENB", x + enb[0], y + enb[1])
+        label(top, METAL1, "RING", x + (centres[3] + centres[4]) // 2, y + (self.join[0] + self.join[1]) // 2)
         label(top, METAL1, "RAIL", x + header_right + END_DIFFUSION, y + (RAIL_STRIP[0] + RAIL_STRIP[1]) // 2)
         return (x + extent[0], y + extent[1], x + extent[2], y + extent[3])
 
