@@ -12,25 +12,38 @@
 * Each code starts from its own operating point, so no code inherits the last
 * one's bias. The rail starts near where this code will settle, because a rail
 * released from the ring's balance point kicks the header gate, and that takes
-* 10 ns to settle. The start is the last two codes' rails extrapolated, each
-* the mean over its last 3 ns, since the last sample carries the ring's ripple
-* and the last code's rail alone sits one step low. Code 0 runs once first to
-* find its own rail.
+* 10 ns to settle. From code 2 on, the start is the last two codes' rails
+* extrapolated, each the mean over its last 3 ns, since the last sample carries
+* the ring's ripple and the last code's rail alone sits one step low. Codes 1
+* and 0 run once first to find their own rails.
 .control
 let index = 0
+alterparam code = 1
+reset
 tran 5p 9n
 meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
-set railprev = "$&railnow"
+set railone = "$&railnow"
+destroy all
+alterparam code = 0
+reset
+tran 5p 9n
+meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
+set railnext = "$&railnow"
 while index < 64
-  meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
-  let railnext = 2 * railnow - $railprev
-  set railprev = "$&railnow"
-  alterparam railic = $&railnext
+  alterparam railic = $railnext
   destroy all
   alterparam code = $&index
   reset
   tran 5p 9n
   wrdata lsb_$&index v(xdut.ring)
+  meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
+  if index = 0
+    set railnext = "$railone"
+  else
+    let railguess = 2 * railnow - $railprev
+    set railnext = "$&railguess"
+  end
+  set railprev = "$&railnow"
   let index = index + 1
 end
 .endc
