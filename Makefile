@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings plots layout clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings plots layout layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -34,7 +34,7 @@ pending:
 # Main job and design runs
 # ------------------------------------------------------------------------------
 
-osc:
+osc: layout
 	signoff sim signoff/figring.toml osc --corner $(CORNER)
 
 tables:
@@ -55,6 +55,9 @@ plots:
 
 layout:
 	$(PYTHON) layout/core.py
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot.py
 
 clean:
 	rm -rf build

@@ -54,20 +54,15 @@ XPOUT  OUT    VSS           cparasitic   c=16f                    $ bottom plate
 * ------------------------------------------------------------------------------
 
 * NMOS in inversion, gate to VDD. L of 1u keeps the channel resistance near
-* 1 ohm at 4 GHz while the area stays near 700 um2.
-XMD1   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35   $ about 2.5 pF each, from area
-XMD2   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD3   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD4   VSS    VDD    VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+* 1 ohm at 4 GHz while the area stays near 700 um2. One instance of 140
+* fingers simulates faster than four of 35 and is the same device.
+XMD1   VSS    VDD    VSS VSS sg13_lv_nmos w=700u   l=1u     ng=140  $ about 10 pF, from area
 
 * package resonance damper
 * The 2 nH of package with the 10 pF above rings near 1.6 GHz with a Q near
 * 14, and each start of the ring left that ringing on the frequency for 10 ns.
 * A second capacitor behind about the resonance's own impedance damps it.
 XRDAMP VDD    DAMP   VSS    rppd         w=20u    l=1.1u          $ about 14 ohm
-XMD5   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD6   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD7   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
-XMD8   VSS    DAMP   VSS VSS sg13_lv_nmos w=175u   l=1u     ng=35
+XMD2   VSS    DAMP   VSS VSS sg13_lv_nmos w=700u   l=1u     ng=140  $ about 10 pF
 
 .ends figring_driver

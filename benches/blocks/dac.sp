@@ -4,6 +4,7 @@ figring_dac block deck
 * Trim DAC codes, headroom, enable settling
 * ==============================================================================
 
+.include $ROOT/cells/figring_core.spice
 .include $ROOT/cells/figring_dac.spice
 
 * Use gear integration. The default trapezoidal rule showed a false drift of
@@ -57,7 +58,14 @@ VFORCE     FORCE    0        0.6
 VMAUX      IAUX     AUXL     0
 XNAUX      AUXL     AUXL     0        0        sg13_lv_nmos w=0.5u l=2u ng=1
 
-XDUT       VDD 0 IREF D0 D1 D2 D3 D4 D5 EN IOUT IAUX figring_dac
+* ------------------------------------------------------------------------------
+* Unit array and DAC
+* ------------------------------------------------------------------------------
+* The unit sources live in the core, so the core sits beside the DAC with its
+* ring held: ENB high and VBP at VDD keep the header off. Supply currents
+* therefore include the held ring's leakage through the header.
+XCORE      VDD 0 VDD VDD RING IREF NR NF N0 N1 N2 N3 N4 N5 IAUX figring_core
+XDUT       VDD 0 IREF D0 D1 D2 D3 D4 D5 EN IOUT NR NF N0 N1 N2 N3 N4 N5 figring_dac
 
 .control
 set noaskquit
@@ -100,7 +108,7 @@ print idd_c0 idd_c32 idd_c63 isum_c63
 * Headroom at code 63 with ISUM pinned
 * ------------------------------------------------------------------------------
 * Margins are VSD minus the model's saturation voltage, taken on one unit of
-* D5, D0, floor and reference and on three cascodes.
+* D5, D0, floor and reference in the core and on three cascodes in the DAC.
 alter rforce 1e-3
 alter vcode  dc = 63
 alter vforce dc = 0.3
@@ -110,15 +118,15 @@ print idac_c63_v03
 alter vforce dc = 0.6
 op
 let idac_c63_v06 = i(vmout) * 1e6
-let margin_u5  = @n.xdut.xu5_01.nsg13_lv_pmos[vds] - @n.xdut.xu5_01.nsg13_lv_pmos[vdss]
-let margin_u0  = @n.xdut.xu0_1.nsg13_lv_pmos[vds]  - @n.xdut.xu0_1.nsg13_lv_pmos[vdss]
-let margin_uf  = @n.xdut.xuf_1.nsg13_lv_pmos[vds]  - @n.xdut.xuf_1.nsg13_lv_pmos[vdss]
-let margin_ur  = @n.xdut.xur_01.nsg13_lv_pmos[vds] - @n.xdut.xur_01.nsg13_lv_pmos[vdss]
+let margin_u5  = @n.xcore.xu5_01.nsg13_lv_pmos[vds] - @n.xcore.xu5_01.nsg13_lv_pmos[vdss]
+let margin_u0  = @n.xcore.xu0_1.nsg13_lv_pmos[vds]  - @n.xcore.xu0_1.nsg13_lv_pmos[vdss]
+let margin_uf  = @n.xcore.xuf_1.nsg13_lv_pmos[vds]  - @n.xcore.xuf_1.nsg13_lv_pmos[vdss]
+let margin_ur  = @n.xcore.xur_01.nsg13_lv_pmos[vds] - @n.xcore.xur_01.nsg13_lv_pmos[vdss]
 let margin_c5  = @n.xdut.xs5.xmc.nsg13_lv_pmos[vds] - @n.xdut.xs5.xmc.nsg13_lv_pmos[vdss]
 let margin_c0  = @n.xdut.xs0.xmc.nsg13_lv_pmos[vds] - @n.xdut.xs0.xmc.nsg13_lv_pmos[vdss]
 let margin_cf  = @n.xdut.xsf.xmc.nsg13_lv_pmos[vds] - @n.xdut.xsf.xmc.nsg13_lv_pmos[vdss]
-let vsd_unit   = @n.xdut.xu5_01.nsg13_lv_pmos[vds]
-let vdsat_unit = @n.xdut.xu5_01.nsg13_lv_pmos[vdss]
+let vsd_unit   = @n.xcore.xu5_01.nsg13_lv_pmos[vds]
+let vdsat_unit = @n.xcore.xu5_01.nsg13_lv_pmos[vdss]
 let vsd_casc5  = @n.xdut.xs5.xmc.nsg13_lv_pmos[vds]
 let vsd_sw5    = @n.xdut.xs5.xms_out.nsg13_lv_pmos[vds]
 let margin_unit    = margin_u5
