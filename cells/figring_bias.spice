@@ -52,7 +52,7 @@ XMCONTROLOFF  CONTROL  EN  VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 
 XMSUM      ISUM  ISUM  VSS  VSS  sg13_lv_nmos  w=20u  l=0.3u  ng=4   $ low density, under 0.6 V at ss_cold
 
-XMMIRROR   VBPD  ISUM  VSS  VSS  sg13_lv_nmos  w=22u  l=0.3u  ng=4   $ 1.1 of ISUM
+XMMIRROR   VBPD  ISUM  VSS  VSS  sg13_lv_nmos  w=20u  l=0.3u  ng=4   $ equals ISUM, 4.0 GHz inside the trim span at ss and ff
 XMDIODEP   VBPD  VBPD  VDD  VDD  sg13_lv_pmos  w=20u  l=0.3u  ng=4   $ four header fingers, ratio 6 for speed
 
 * series resistor to the header gate

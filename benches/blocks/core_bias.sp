@@ -43,16 +43,18 @@ CCONTROL  VCTL       0     1p
 * because 1 Mohm would add 0.5 to 0.8 uA, more than one DAC unit. ISUM follows
 * EN, since the DAC steers every unit to VSS while EN is low. The core's own
 * units give IAUX, with the reference units as a diode on IREF.
-IDAC    VDD   ISUM  PULSE(0 {idac} 10n 50p 50p 1 2)
-IREFS   IREF  0     10u
-VDRAINS DRAINS 0    0.6
+IDAC       VDD       ISUM     PULSE(0 {idac} 10n 50p 50p 1 2)
+VSENSEREF  IREF      IREFSINK 0
+IREFS      IREFSINK  0        10u
+VDRAINS    DRAINS    0        0.6
 
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
 
 XBIAS    VDDBIAS  0  VCTL  ISUM  IAUX  VBP  EN  ENB  figring_bias
-XCORE    VDDRING  0  VBP   ENB   RING  IREF  IREF  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  IAUX  figring_core
+XCORE    VDDRING  0  VBP   ENB   RING  IREF  IREF  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  IAUXCORE  figring_core
+VSENSEAUX  IAUXCORE  IAUX  0
 XDRIVER  VDD      0  RING  OUT   ENB   figring_driver
 XANTENNA OUT      0  figring_antenna
 
@@ -62,6 +64,7 @@ XANTENNA OUT      0  figring_antenna
 
 .option method=gear reltol=1e-4
 .save v(RING) v(ISUM) i(VSENSERING) i(VSENSEBIAS) v(VDDRING) v(xcore.rail)
+.save i(VSENSEREF) i(VSENSEAUX) i(VDRAINS)
 
 .control
 set num_threads=1
@@ -88,10 +91,17 @@ foreach tag $tags
   let value = stops[index]
   tran 2p $&value
 
+  * crossing level, half the settled rail
+  * Take the time average over the second half of the run. A plain mean of
+  * the samples would count the disabled rail before 10 ns and weight the
+  * samples crowded at the edges.
+  let tsettled = value / 2
+  meas tran railavg avg v(xcore.rail) from=$&tsettled to=$&value
+  let half = 0.5 * railavg
+
   * count rising crossings
   * A failed measure keeps its old value, so each one is preset to -1
   * and the count stops at the first that does not find its edge.
-  let half = 0.5 * mean(v(xcore.rail))
   let count = 0
   let edge = 1
   while edge < 2000
@@ -121,7 +131,10 @@ foreach tag $tags
     * window figures
     meas tran ringmax max v(ring) from=$&tstart to=$&tend
     meas tran ringmin min v(ring) from=$&tstart to=$&tend
-    meas tran iring avg i(vsensering) from=$&tstart to=$&tend
+    meas tran icore avg i(vsensering) from=$&tstart to=$&tend
+    meas tran iref avg i(vsenseref) from=$&tstart to=$&tend
+    meas tran iaux avg i(vsenseaux) from=$&tstart to=$&tend
+    meas tran idrains avg i(vdrains) from=$&tstart to=$&tend
     meas tran ibias avg i(vsensebias) from=$&tstart to=$&tend
     meas tran isum avg v(isum) from=$&tstart to=$&tend
     meas tran ripple pp v(vddring) from=$&tstart to=$&tend
@@ -144,7 +157,13 @@ foreach tag $tags
     let first = first / 1e9
     let second = second / 1e9
     let halves = abs(first - second) * 1e3
-    let iring = iring * 1e6
+
+    * ring current
+    * The core's supply also feeds its DAC unit array, so the header current
+    * is the core current less the units' current into IREF, IAUX and DRAINS.
+    let iunits = (iref + iaux + idrains) * 1e6
+    let icore = icore * 1e6
+    let iring = icore - iunits
     let ibias = ibias * 1e6
     let settle = settle * 1e9
     let swing = ringmax - ringmin
@@ -157,6 +176,9 @@ foreach tag $tags
     echo "swing_{$tag} = $&swing"
     echo "settle_{$tag}_ns = $&settle"
     echo "i_ring_{$tag}_ua = $&iring"
+    echo "i_core_{$tag}_ua = $&icore"
+    echo "i_units_{$tag}_ua = $&iunits"
+    echo "rail_{$tag} = $&railavg"
     echo "i_bias_{$tag}_ua = $&ibias"
     echo "v_isum_{$tag} = $&isum"
     echo "ripple_{$tag}_mv = $&ripple"

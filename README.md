@@ -1,8 +1,8 @@
 # figring
 
-figring is a trimmed current-starved ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, is meant to hold a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The trim current comes from the 10 uA reference and is added in parallel with the V_CTL current at one summing node, so the trim cancels process spread without adding a threshold-dependent drift of its own.
+figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Above five sixths of VDD on V_CTL, a comparator pulls the header gate to VSS, which carries the slow corner to the top of the range.
 
-This is the first cut. The whole macro is transistors and oscillates at typical, and every row of the specification is run and printed. Many rows are still missed, and each is listed in `signoff/pending` with its figure and reason.
+The ring and the DAC's unit array are drawn as one core cell, which passes the kit's DRC and LVS, and every row of the specification runs on its extracted netlist with the other blocks as schematics. Rows still missed are listed in `signoff/pending` with their figures and reasons.
 
 ## Block diagram
 
@@ -10,18 +10,22 @@ This is the first cut. The whole macro is transistors and oscillates at typical,
                  IREF   D[5:0]  EN
                   |       |     |
             +-----v-------v-----v--+  I_DAC
-            |   trim DAC           |-------+
-            |   figring_dac        |--+    |
-            +----------------------+  |IAUX
-   V_CTL    +---------------------v+ ISUM  |
-  ---------->   bias generator     <-------+
-            |   figring_bias       |
-            +--+--------------+----+
-           VBP |              | VBN
-            +--v--------------v----+      +--------------------+  cap_cmim   OUT   antenna model
-            |   ring core          | RING |  output driver     |---||------o-----> 50 ohm with
-            |   figring_ring       |------>  figring_driver    |                   pad capacitance
-            +----------------------+      +--------------------+                   (bench only)
+            |   trim DAC steering  |-------+
+            |   figring_dac        |       |
+            +----------^-----------+       |
+                       | unit drains       |
+            +----------+-----------+  IAUX |
+   V_CTL    |   bias generator     <-------+------+
+  ---------->   figring_bias       |  ISUM        |
+            +----------+-----------+              |
+                   VBP |                          |
+            +----------v--------------------------+--+
+            |   core, figring_core (drawn)           |
+            |   header, RAIL, three inverters, hold  |      +----------------------+  cap_cmim   OUT   antenna model
+            |   and the DAC unit array               |----->|  output driver       |---||------o-----> 50 ohm with
+            +----------------------------------------+ RING |  AC-coupled input,   |                   pad capacitance
+                                                            |  figring_driver      |                   (bench only)
+                                                            +----------------------+
 ```
 
 ## Results
@@ -77,32 +81,36 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit's compiled models under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3.11 with the packages in `requirements.txt` (NumPy, pytest, Matplotlib).
+- Python 3.11 with the packages in `requirements.txt` (NumPy, pytest, Matplotlib, gdstk), and KLayout's Python module in `$PYTHON_EXE` for the layout picture.
 
-Two commands set up and run the main job, the whole macro at typical, which prints its frequency and DC power:
+Three commands set up, draw the core and run the main job, the whole macro at typical, which prints its frequency and DC power:
 
 ```
 make setup
+make layout
 make osc
 ```
 
-The test command runs pytest, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`:
+The test command runs pytest, draws the core, then runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`:
 
 ```
 make test
 ```
 
-`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners) and `make plots` (the datasheet plots, from the last sign-off run).
+`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the first cut's datasheet plots, from a sign-off run's logs).
 
 ## Layout of the project
 
+The folders follow the blocks.
+
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the top level `figring.spice` |
+| `cells/` | one SPICE subcircuit a block: the drawn core (ring and DAC unit array), the DAC steering, the bias generator, the driver, and the top level `figring.spice` |
+| `layout/` | `core.py`, the gdstk script that draws the core, and `plot.py`, its picture |
 | `benches/` | sign-off decks, command benches, the antenna model and the block decks in `benches/blocks/` |
 | `figring/` | Python: sizing tables, trim search, waveform measurements, bench runner, plots |
-| `signoff/` | the configuration, the copied specification limits and the pending list |
-| `tests/` | pytest for the trim search and the measurements |
-| `doc/` | datasheet, design review, design failure notes, plots |
+| `signoff/` | `figring.toml` (every locked row, on the extracted core), `figring_core.toml` (DRC, LVS and the core's own rows), the copied specification limits, the pending list, and `crossings/` (crossed corners, run outside CI) |
+| `tests/` | pytest for the trim search and the measurements, own cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, crossing runs, design failure notes, plots |
 
-The datasheet is `doc/datasheet.rst` and the review findings with the runs that cover them are in `doc/design_review.rst`.
+The datasheet is `doc/datasheet.rst`, the review findings with the runs that cover them are in `doc/design_review.rst`, and the crossing runs are recorded in `doc/crossings.rst`.
