@@ -16,7 +16,8 @@ SWEEP_VCTL  = (0.5, 0.65, 0.8, 0.9, 1.0, 1.1)
 BAND_GHZ    = (3.75, 4.0, 4.25)
 PERIODS     = 24
 
-# The driver's self-biased input and the output coupling settle within 20 ns.
+# The power runs stop at 30 ns to save time, where the driver block deck
+# waits 40 ns before its window.
 POWER_STOP  = 30e-9
 
 

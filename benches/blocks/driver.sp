@@ -58,7 +58,7 @@ Vsense    RING      IN        0
 * Device under test and antenna
 * ------------------------------------------------------------------------------
 
-Xdriver   VDD 0 IN OUT figring_driver
+Xdriver   VDD 0 IN OUT 0 figring_driver
 Xantenna  OUT 0 figring_antenna
 
 .save v(OUT) v(IN) v(RAIL) v(Xdriver.gate1) v(Xdriver.stage2) v(VDD) v(vdd_pad) i(Vsupply) i(Vsense)

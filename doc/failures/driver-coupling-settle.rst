@@ -9,3 +9,5 @@ output inverter runs in saturation and the node is held only by its output
 conductance. The block deck now settles for 60 ns, and the output PMOS was
 widened from 5.2u to 6.2u with the second stage's PMOS cut from 1.44u to 1.2u,
 so that the settled node sits nearer VDD/2 at ss_hot.
+
+The AC-coupled driver of the current-fed ring keeps this node, and its block deck now settles for 40 ns before the window.

@@ -9,3 +9,5 @@ saturated stage alone spreads about 7 dB. A rppd resistor in series clips the
 fast corners once the output inverter enters triode, and it was kept at about
 280 ohm. A resistor large enough to set the current at every corner needs an
 output inverter near 10 um wide, which the chain cannot drive at ss.
+
+In the AC-coupled driver of the current-fed ring the series resistor is about 540 ohm, which holds ff, -40 C, 1.26 V at -16.4 dBm in the driver block deck.

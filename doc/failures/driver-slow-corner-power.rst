@@ -12,3 +12,5 @@ more stages cannot taper from it to the output inverter fast enough at ss for
 -24.0 dBm in a 12 ns sizing run. The fix needs a larger first inverter with
 matching ring dummies, or a fourth stage, which both lie outside this block,
 so this case stays open.
+
+The AC-coupled driver of the current-fed ring closes this case: with its larger first stage, the driver block deck gives -22.57 dBm at ss, 105 C, 1.14 V and 4.25 GHz.
