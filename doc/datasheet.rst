@@ -1,6 +1,6 @@
 .. ==============================================================================
 .. datasheet.rst
-.. figring trimmed ring VCO, first cut
+.. figring trimmed ring VCO datasheet
 .. ==============================================================================
 
 figring: trimmed 3.1 to 5.1 GHz ring VCO for IHP SG13G2
@@ -9,17 +9,19 @@ figring: trimmed 3.1 to 5.1 GHz ring VCO for IHP SG13G2
 1. Description
 --------------
 
-figring is a current-starved three-stage ring oscillator with a 6-bit trim DAC, an output
-driver and an AC-coupled output for a 50 ohm antenna. It is built from sg13_lv devices for a
-1.14 to 1.26 V supply over -40 to 105 C. The frequency is set by one bias current, I_B, the
+figring is a current-fed three-stage ring oscillator with a 6-bit trim DAC, an output driver
+and an AC-coupled output for a 50 ohm antenna. It is built from sg13_lv devices for a 1.14 to
+1.26 V supply over -40 to 105 C. The ring's inverters run between VSS and one rail, which a
+single PMOS header feeds with the bias current I_B and a MOS capacitor decouples. I_B is the
 sum of I_CTL from V_CTL and I_DAC from the trim code. I_DAC is a multiple of a unit taken from
 the 10 uA reference, so a trim set once at 25 C cancels process spread without adding a
-threshold-dependent drift of its own. The macro has no digital logic, no feedback amplifier
-and no self-biased block. Start-up is the ring's own start from enable.
+threshold-dependent drift of its own. The macro has no digital logic and no feedback
+amplifier. The bias generator is driven by V_CTL and IREF and is not self-biased.
 
-This datasheet describes the first cut. Every figure comes from the schematic netlists with
-estimated wire loads, in the run of all seven sign-off benches of 2026-12-22 named in the
-README, unless a block deck is named. Rows that the first cut misses are listed in section 6.
+The ring and the DAC's unit array are drawn as one core cell. Every figure in section 4 is
+from the extracted core with the bias generator, the DAC steering and the driver as
+schematics, in the clean-clone CI run of 2026-12-23 that the README names, unless a block deck
+is named.
 
 2. Pins
 -------
@@ -52,7 +54,8 @@ source impedance with real edges.
      - logic at the supply level through 1 kohm
    * - EN
      - input
-     - high runs the VCO; low holds the ring and steers every DAC unit to VSS
+     - high runs the VCO; low turns the header off, holds the ring and the driver input, and
+       steers every DAC unit to VSS
      - logic through 1 kohm, 50 ps edges
    * - OUT
      - output
@@ -65,169 +68,190 @@ source impedance with real edges.
 3.1 Blocks
 ~~~~~~~~~~
 
-The bias generator drives a triode NMOS from V_CTL, with its drain held near 0.25 V by an
-NMOS cascode biased from IAUX, and copies that current into ISUM. ISUM is a wide NMOS diode
-where I_DAC joins. Separate mirrors from ISUM set VBP and VBN. The ring's three inverters share
-one starving PMOS and one starving NMOS, which make two virtual rails. The two untapped ring
-nodes carry a dummy of the driver's first inverter. The driver is three tapered inverters, a
-poly resistor of about 280 ohm and a cap_cmim of 38.5 um by 38.5 um (2.23 pF at typical,
-2.01 pF at the bcs corner) in series to OUT.
+The bias generator drives a triode NMOS from V_CTL. An NMOS cascode holds its drain at IAUX
+times a poly resistor (about 0.23 V), because the cascode's gate is that voltage plus the V_GS
+of a replica diode at the cascode's density. A sink below the replica removes the replica's
+share of I_CTL, so the resistor carries IAUX alone. A PMOS mirror copies twice I_CTL into
+ISUM, a wide NMOS diode where I_DAC joins. A mirror from ISUM feeds the VBP diode, a sixth of
+the header, which reaches the header's gate through 2 kohm. Above five sixths of VDD on
+V_CTL, a comparator (a resistor divider, an NMOS pair and a level stage) pulls the header
+gate to VSS, so that the header passes the current for the top of the range at the slow
+corner.
 
-The trim DAC has a PMOS reference diode of 20 unit devices at IREF, so one unit carries
-IREF/20. The 63 code units and 4 floor units each steer through a PMOS cascode and a switch
-pair to IOUT or to VSS. Two more units feed IAUX. While EN is low every unit is steered to VSS,
-so the array stays saturated and its common gate does not move at enable.
+The core holds the header (24 fingers of 5 um by 0.3 um), the rail capacitor, the three
+inverters (their PMOS in an n-well tied to the rail), the two hold devices and the DAC's unit
+array. The array has 20 reference units, 8 floor units, 63 code units and 4 auxiliary units,
+each an sg13_lv_pmos of 1 um by 4 um, placed common-centroid inside a ring of dummies.
+The DAC cell holds the cascodes, the steering switch pairs and the bit logic. While EN is low
+every unit is steered to VSS, so the array stays saturated and its common gate does not move
+at enable.
+
+The driver couples the ring node through a 19 fF cap_cmim into a first inverter that a
+70 kohm resistor self-biases at its own threshold, so the ring's swing from VSS to the rail
+is switched at a 50% duty cycle. Two more inverters, a poly resistor of about 540 ohm and a
+cap_cmim of 2.23 pF at typical drive OUT. The driver also holds the supply decoupling and a
+damper for the package resonance.
 
 3.2 Enable and hold
 ~~~~~~~~~~~~~~~~~~~
 
-While EN is low, RING and NODE3 are pulled low, VBN is pulled to VSS and VBP to VDD, and the
-control current is cut. When EN rises, the ring starts from this defined state. The table
-below gives the time from EN to the last cycle outside 1% of the final frequency, at code 32.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - V_CTL 0.5 V
-     - V_CTL 1.1 V
-   * - tt
-     - 7.6 ns (2.966 GHz)
-     - 7.7 ns (4.275 GHz)
-   * - ss_cold
-     - 11.0 ns (1.688 GHz)
-     - 6.7 ns (2.930 GHz)
-   * - ff_hot
-     - 5.9 ns (4.677 GHz)
-     - 8.1 ns (5.796 GHz)
+While EN is low, the header's gate is pulled to VDD, RING and NODE3 are pulled low, the
+driver's first gate is pulled to VSS, and the control current is cut. When EN rises, the ring
+starts from this defined state.
 
 3.3 Trim procedure
 ~~~~~~~~~~~~~~~~~~
 
 The production trim runs at 25 C and 1.2 V with V_CTL at 0.8 V. Frequencies are measured at
-codes 0, 16, 32, 48 and 63. ``figring.trim`` interpolates the code nearest 4.0 GHz, that code
-and both neighbours are measured, and the measured code nearest 4.0 GHz is kept. A tie goes to
-the lower code. The search refuses malformed values, codes outside 0 to 63, repeated codes,
-frequencies that do not rise with code, and a target outside the measured span. At tt the
-search picks code 41, which gives 4.006 GHz.
+codes 0, 16, 32, 48 and 63. ``figring.trim`` then interpolates the code nearest 4.0 GHz from
+every measured code, measures it and its neighbours, and repeats until the nearest measured
+code has both neighbours measured with 4.0 GHz bracketed, within a fixed count of
+measurements. A tie goes to the lower code. Where 4.0 GHz lies beyond code 0 or 63, the search
+returns that end code with a flag, which the benches print as trim_outside_span. The search
+refuses malformed values, codes outside 0 to 63, repeated codes, frequencies that do not rise
+with code, and values that cannot be this macro's frequencies in GHz.
+
+3.4 Tuning
+~~~~~~~~~~
+
+Below the comparator's threshold the frequency follows I_CTL, which rises about 1.3 times
+from V_CTL 0.8 to 1.0 V at tt. Above the threshold the frequency rises steeply to the top of
+the range. An FM modulation should stay below the threshold, which is five sixths of VDD.
 
 4. Characteristics
 ------------------
 
-The table below gives the frequency against trim code at V_CTL 0.8 V, 25 C for tt and at
-each corner's own supply and temperature otherwise.
+The table below gives the rows of the specification at the three locked corners (tt at 1.2 V
+and 25 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 105 C) from the clean-clone CI run
+of 2026-12-23. The band and output rows also run at the corner's other temperature and supply
+ends. A dash means not measured, for the reason given in section 6.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Code 0
-     - Code 63
-     - Largest step
-     - Smallest step
-   * - tt
-     - 3.064 GHz
-     - 4.287 GHz
-     - 31.4 MHz
-     - 11.2 MHz
-   * - ss_cold
-     - 1.623 GHz
-     - 2.862 GHz
-     - 29.6 MHz
-     - 11.8 MHz
-   * - ff_hot
-     - 4.668 GHz
-     - 5.889 GHz
-     - 32.3 MHz
-     - 11.4 MHz
-   * - tt, 10 mismatch samples
-     - 2.916 to 3.254 GHz
-     - 4.156 to 4.356 GHz
-     - 28.3 to 32.2 MHz
-     - 9.7 to 12.1 MHz
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code at 25 C, 1.2 V
+     -
+     - 26
+     - 54
+     - 7
+   * - Frequency at code 32, V_CTL 0.8 V
+     - 3.1 to 5.1 GHz (tt)
+     - 4.190 GHz
+     -
+     -
+   * - Lowest setting, code 0, V_CTL 0.5 V
+     - at most 3.1 GHz
+     - 1.728 GHz
+     - 0.962 GHz
+     - 2.759 GHz
+   * - Highest setting, code 63, V_CTL 1.1 V
+     - at least 5.1 GHz
+     - 7.219 GHz
+     - 5.207 GHz
+     - 9.574 GHz
+   * - Highest f at V_CTL 0.5 V over temperature and supply
+     - at most 3.75 GHz
+     - 3.636 GHz
+     - 3.980 GHz
+     - 3.287 GHz
+   * - Lowest f at V_CTL 1.1 V over temperature and supply
+     - at least 4.25 GHz
+     - 6.429 GHz
+     - 5.102 GHz
+     - 8.086 GHz
+   * - Trimmed centre frequency
+     - 3.975 to 4.025 GHz (tt)
+     - 3.991 GHz
+     - 4.006 GHz
+     - 4.023 GHz
+   * - Largest step between codes
+     - at most 60 MHz
+     - 45.0 MHz
+     - 35.7 MHz
+     - -
+   * - Smallest step between codes
+     - at least 0 MHz
+     - 22.8 MHz
+     - 16.3 MHz
+     - -
+   * - Output power across the band
+     - -24 to -14.3 dBm
+     - -18.80 to -18.67 dBm
+     - -
+     - -17.33 to -17.24 dBm
+   * - Second harmonic below the fundamental
+     - at least 8 dB
+     - 23.4 dB
+     - -
+     - 25.3 dB
+   * - Third harmonic below the fundamental
+     - at least 8 dB
+     - 14.7 dB
+     - -
+     - 12.4 dB
+   * - Enable to 1% of final frequency, V_CTL 0.5 and 1.1 V
+     - at most 100 ns
+     - 13.6 and 5.5 ns
+     - 17.8 and 7.0 ns
+     - 11.1 and 6.6 ns
+   * - DC power at 4.25 GHz
+     - at most 1.2 mW (tt)
+     - 1.013 mW
+     -
+     - 1.124 mW
+   * - Supply pushing after trim (stretch)
+     - at most 2 GHz/V
+     - 3.42 GHz/V
+     - 4.47 GHz/V
+     - 2.64 GHz/V
+   * - Supply current with EN low (design budget)
+     - at most 60 uA
+     - 67.6 uA
+     - 61.2 uA
+     - 83.8 uA
 
-Every corner and every sample is monotonic. The lowest and highest settings are given next.
+The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
+corner's process. The figure at ss_cold comes from the trimmed run at ss, 105 C, 1.14 V, whose
+trim is the same, because the run at ss_cold stopped after its trim. In ten mismatch samples at tt, six lsb runs gave steps of 21.9 to 46.5 MHz
+and four gave no figure. At the two crossings of output power the trimmed part gives -16.47 to
+-16.40 dBm at ff, -40 C, 1.26 V and -21.86 to -21.70 dBm at ss, 105 C, 1.14 V.
 
-.. list-table::
-   :header-rows: 1
+5. Core layout
+--------------
 
-   * - Corner
-     - Code 0, V_CTL 0.5 V
-     - Code 63, V_CTL 1.1 V
-     - V(ISUM) at code 63
-   * - tt
-     - 1.493 GHz
-     - 4.579 GHz
-     - 0.374 V
-   * - ss_cold
-     - 0.474 GHz
-     - 3.204 GHz
-     - 0.455 V
-   * - ff_hot
-     - 3.217 GHz
-     - 6.161 GHz
-     - 0.281 V
+The core is drawn by ``layout/core.py`` and passes the kit's DRC with no error and LVS against
+``cells/figring_core.spice`` in ``signoff/figring_core.toml``. It is 43.69 um by 48.08 um
+(2100.6 um2). The ring with a fixed header bias and 5 fF on RING runs at 3.81 to 4.49 GHz
+extracted over the three corners, within 2% of its schematic, and the D5 units give 1.597 to
+1.608 times the reference diode's current against 1.6 for 32 over 20 units.
 
-After the trim at tt (code 41), V_CTL tunes the macro as follows. The output figures are at
-the V_CTL that gives each band frequency, interpolated from runs at fixed V_CTL.
+.. image:: plots/core_layout.png
+   :width: 60%
 
-.. list-table::
-   :header-rows: 1
+6. What is not met
+------------------
 
-   * - Frequency
-     - V_CTL
-     - Output power
-     - H2 rejection
-     - H3 rejection
-     - DC power
-   * - 3.762 GHz
-     - 0.690 V
-     - -22.24 dBm
-     - 10.0 dB
-     - 27.7 dB
-     - 0.618 mW
-   * - 4.001 GHz
-     - 0.797 V
-     - -22.93 dBm
-     - 10.0 dB
-     - 27.2 dB
-     - 0.640 mW
-   * - 4.253 GHz
-     - 0.963 V
-     - -23.73 dBm
-     - 9.9 dB
-     - 26.3 dB
-     - 0.670 mW
+The rows below are missed or were not measured in the CI run, and each stands in
+``signoff/pending`` with its figure.
 
-At ff, -40 C and 1.26 V the trim picks code 0 (3.987 GHz), the output power is -18.56 to
--18.02 dBm across the band and H2 rejection is 7.76 dB. Supply pushing after the trim at tt is
-5.60 GHz/V.
+- band_low at ss: 3.980 GHz at 105 C and 1.26 V with the code trimmed at 25 C, against at most
+  3.75 GHz (``doc/failures/band-low-ss-hot.rst``).
+- lsb_step and lsb_monotonic at ff_hot, and both mismatch rows in samples 1, 7, 9 and 10: the
+  windows missed the 1 MHz halves check by up to 1.49 MHz. Read without the check, the steps
+  are 29.3 to 59.6 MHz at ff_hot and 20.7 to 46.5 MHz in those samples
+  (``doc/failures/bench-lsb-halves-residual.rst``).
+- Output power and harmonics at ss_cold: the trimmed bench refused a V_CTL sweep whose top lies
+  flat above the bypass threshold (``doc/failures/bench-flat-top.rst``).
+- The model, its agreement row and the phase-noise estimate are not built.
+- Supply pushing (stretch) is 2.64 to 4.47 GHz/V against 2 GHz/V, and standby current is 61 to
+  84 uA against the 60 uA design budget.
 
-The plots below are generated by ``figring/plots.py`` from the logs of the same run.
-
-.. image:: plots/lsb.png
-
-.. image:: plots/tuning.png
-
-5. Block figures
-----------------
-
-The block decks in ``benches/blocks/`` were run outside sign-off while the blocks were sized.
-The DAC deck gives a unit of 0.532 uA at tt (the bench's 1 Mohm adds to IREF), steps of
-1.000 unit within 0.001 at tt, ss_cold and ff_hot, a unit sigma of 1.06 to 1.11% over ten
-seeds at tt, 88 mV of unit saturation margin at ss_cold with IOUT at 0.6 V, and 48 uA of
-supply current at every code. The driver deck, fed by a full-swing sine, gives -19.4 dBm at tt
-and 4.0 GHz, -15.0 to -15.4 dBm at ff, -40 C, 1.26 V, and -25.3 to -28.8 dBm at ss_cold and
-ss, 105 C, 1.14 V.
-
-6. Limitations of the first cut
--------------------------------
-
-The first cut misses range_low at ff_hot and range_high at ss_cold and tt. The trim search
-cannot reach 4.0 GHz at the ss and ff process corners, because the process spread at code 32
-(2.93 GHz at ss to 4.88 GHz at ff, 25 C, 1.2 V) is larger than the trim range of 1.23 GHz at
-tt, so the band, output and harmonic rows are not measured there. At tt, supply pushing of 5.6 GHz/V moves the band edges outside
-band_low and band_high. The review of the first-cut changes traces both the pushing and the
-small upper tuning to the shared starving rails, whose devices sit in triode. The model, the
-core layout and the planted faults are not built. ``signoff/pending`` lists every open row
-and part with its figure.
+The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
+at low supply, slow and cold at high supply, passives against transistors) are recorded in
+``doc/crossings.rst``. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are of the first
+cut's ring and are kept only until the model's plots replace them.

@@ -30,51 +30,42 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one run of all seven sign-off benches on the schematic netlists, `signoff sim signoff/figring.toml osc range lsb startup band trimmed pushing`, on 2026-12-22, at the corners and samples of the locked rows. CI repeats the same runs through `signoff run`: `.ci/run` on a clean clone with an empty HOME on 2026-12-23 gave the same figures and ended `SIGNOFF OPEN` after 33 minutes, 222 CPU minutes with set-up and pytest. No layout exists yet, so no figure is from an extracted netlist, and the model bench is not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF FAIL`, because eight of its failed items (the lsb and output rows that gave no figure) were not yet on the pending list of the commit that it tested. The list now holds them. After that run no circuit or configuration changed, the trimmed bench changed in one comment only, and the driver block deck, which CI does not run, gained its ENB port. No model exists yet, so model_agreement and phase_noise are not built.
+
+The table gives each row of the specification with its worst figure.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| osc_typical | 3.1 to 5.1 GHz | 3.852 GHz | tt | met |
-| range_low | at most 3.1 GHz | 3.217 GHz | ff_hot | missed |
-| range_high | at least 5.1 GHz | 3.204 GHz | ss_cold | missed |
-| band_low | at most 3.75 GHz | 3.937 GHz | tt, 105 C, 1.26 V | missed, not measured at ss_cold and ff_hot |
-| band_high | at least 4.25 GHz | 3.799 GHz | tt, -40 C, 1.14 V | missed, not measured at ss_cold and ff_hot |
-| trim_centre | 3.975 to 4.025 GHz | 4.006 GHz (code 41) | tt | met |
-| lsb_step | at most 60 MHz | 32.3 MHz | ff_hot | met |
-| lsb_monotonic | at least 0 MHz | 11.2 MHz | tt | met |
-| lsb_step_mismatch | at most 60 MHz | 32.2 MHz | tt, sample 2 of 10 | met |
-| lsb_monotonic_mismatch | at least 0 MHz | 9.7 MHz | tt, sample 5 of 10 | met |
-| pout_min | at least -24 dBm | -23.73 dBm | tt | met at tt, not measured at ss_cold and ff_hot |
-| pout_max | at most -14.3 dBm | -22.24 dBm | tt | met at tt, not measured at ss_cold and ff_hot |
-| h2_rejection | at least 8 dB | 9.9 dB | tt | met at tt, not measured at ss_cold and ff_hot |
-| h3_rejection | at least 8 dB | 26.3 dB | tt | met at tt, not measured at ss_cold and ff_hot |
-| settle | at most 100 ns | 11.0 ns | ss_cold, V_CTL 0.5 V | met |
-| dc_power | at most 1.2 mW | 0.670 mW | tt | met |
+| osc_typical | 3.1 to 5.1 GHz | 4.190 GHz | tt | met |
+| range_low | at most 3.1 GHz | 2.759 GHz | ff_hot | met |
+| range_high | at least 5.1 GHz | 5.207 GHz | ss_cold | met |
+| band_low | at most 3.75 GHz | 3.980 GHz | ss, 105 C, 1.26 V, code 54 | missed |
+| band_high | at least 4.25 GHz | 5.102 GHz | ss, 105 C, 1.14 V, code 54 | met, above the bypass threshold |
+| trim_centre | 3.975 to 4.025 GHz | 3.991 GHz (code 26) | tt | met |
+| lsb_step | at most 60 MHz | 45.0 MHz | tt | met at tt and ss_cold, not measured at ff_hot |
+| lsb_monotonic | at least 0 MHz | 16.3 MHz | ss_cold | met at tt and ss_cold, not measured at ff_hot |
+| lsb_step_mismatch | at most 60 MHz | 46.5 MHz | tt, sample 3 | met in six samples, not measured in four |
+| lsb_monotonic_mismatch | at least 0 MHz | 21.9 MHz | tt, sample 5 | met in six samples, not measured in four |
+| pout_min | at least -24 dBm | -18.80 dBm | tt | met at tt and ff_hot, not measured at ss_cold |
+| pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met at tt and ff_hot, not measured at ss_cold |
+| h2_rejection | at least 8 dB | 23.4 dB | tt | met at tt and ff_hot, not measured at ss_cold |
+| h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met at tt and ff_hot, not measured at ss_cold |
+| settle | at most 100 ns | 17.8 ns | ss_cold, V_CTL 0.5 V | met |
+| dc_power | at most 1.2 mW | 1.013 mW | tt | met |
 | model_agreement | at most 3% | | | not built |
 | phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
-| supply_pushing (stretch) | at most 2 GHz/V | 5.60 GHz/V | tt | missed, not measured at ss_cold and ff_hot |
-| pout_max_ff_cold | at most -14.3 dBm | -18.02 dBm | ff, -40 C, 1.26 V | met |
-| pout_min_ff_cold | at least -24 dBm | -18.56 dBm | ff, -40 C, 1.26 V | met |
-| pout_min_ss_hot | at least -24 dBm | | ss, 105 C, 1.14 V | not measured |
-| pout_max_ss_hot | at most -14.3 dBm | | ss, 105 C, 1.14 V | not measured |
+| supply_pushing (stretch) | at most 2 GHz/V | 4.47 GHz/V | ss_cold | missed |
+| pout_max_ff_cold | at most -14.3 dBm | -16.40 dBm | ff, -40 C, 1.26 V | met |
+| pout_min_ff_cold | at least -24 dBm | -16.47 dBm | ff, -40 C, 1.26 V | met |
+| pout_min_ss_hot | at least -24 dBm | -21.86 dBm | ss, 105 C, 1.14 V | met |
+| pout_max_ss_hot | at most -14.3 dBm | -21.70 dBm | ss, 105 C, 1.14 V | met |
+| standby_current (design budget) | at most 60 uA | 83.8 uA | ff_hot | missed |
 
-"Not measured" means that the production trim search refused the run, because 4.0 GHz lies outside the frequencies of codes 0 to 63 at that process: 2.09 to 3.40 GHz at ss and 4.08 to 5.36 GHz at ff, at 25 C and 1.2 V. The reasons for every miss are in `signoff/pending`.
+The core cell is 43.69 by 48.08 um (2100.6 um2) and carries 370 fF of extracted wiring. Its own rows give a ring frequency of 3.81 to 4.49 GHz with 270 uA in the header and a D5 to reference ratio of 1.597 to 1.608, against 1.6 for 32 over 20 units.
 
-The CPU time of each bench is the wall time of its runs in the same run. Each run is one ngspice thread and the machine ran at most eight runs on its eight cores, so the wall time of a run stands for its CPU time.
+"Not measured" means that a run gave no figure: the lsb runs at ff_hot and in samples 1, 7, 9 and 10 failed the 1 MHz halves check of their windows by up to 1.49 MHz, and the trimmed run at ss_cold refused its V_CTL sweep, whose top lies flat above the bypass threshold. Their reasons, and the figures read from the same waveforms without the check, are in `signoff/pending`. The band is covered at every corner, but at tt, 105 C, 1.14 V and at ss, -40 C, 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (4.05 and 3.84 GHz at V_CTL 0.9 V).
 
-| Bench | Runs | CPU time a run | CPU time in all |
-|---|---|---|---|
-| osc | 1 | 18 s | 18 s |
-| range | 3 | 106 to 145 s | 6.0 min |
-| lsb | 13 | 501 to 569 s | 112 min |
-| startup | 6 | 186 to 248 s | 22 min |
-| band | 12 | 83 to 184 s | 23 min |
-| trimmed | 5 | 85 to 408 s | 17 min |
-| pushing | 3 | 89 to 174 s | 5.9 min |
-| all | 43 | | 187 min, 27.5 min on 8 cores |
-
-An lsb run takes about 8.5 CPU minutes against the plan's 5, because the 91 DAC unit devices cost 70% of each time step and each code needs 11 ns for its window to settle within 1 MHz. Runs that the trim search refused stop after the coarse pass, so the band, trimmed and pushing runs will take longer once the trim reaches 4.0 GHz at every corner.
-
+The spec check of the macro's sign-off run took 85 minutes (5122 s) on 8 cores, and the whole `.ci/run` took 90 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The lsb runs, 13 of them at 64 codes each, take most of the time.
 ## Running it
 
 The project needs these tools on the machine:
