@@ -25,7 +25,7 @@ XRDRAIN2   VRESA    VRESB    VSS  rppd  w=0.5u  l=47u
 XRDRAIN3   VRESB    VRESC    VSS  rppd  w=0.5u  l=47u
 XRDRAIN4   VRESC    VSS      VSS  rppd  w=0.5u  l=47u
 
-XMREPLICA  IAUX  IAUX  VRES  VSS  sg13_lv_nmos  w=2u  l=0.3u  ng=1   $ half the cascode at half its current
+XMREPLICA  IAUX     IAUX     VRES  VSS  sg13_lv_nmos  w=2u  l=0.3u  ng=1   $ half the cascode at half its current
 XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1   $ saturated at 0.2 V
 XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 
@@ -34,15 +34,15 @@ XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1
 * ------------------------------------------------------------------------------
 
 * triode and cascode
-XMTRIODE   DRAIN    VCTL     VSS      VSS  sg13_lv_nmos  w=0.3u  l=1.5u    ng=1   $ 13 uA at V_CTL 0.8 V, tt
-XMCASCODE  CASCADE  IAUX  DRAIN    VSS  sg13_lv_nmos  w=4u    l=0.3u   ng=1   $ density of the replica
+XMTRIODE   DRAIN    VCTL     VSS      VSS  sg13_lv_nmos  w=0.3u  l=1.5u   ng=1   $ narrow, so the trim span covers the process spread
+XMCASCODE  CASCADE  IAUX     DRAIN    VSS  sg13_lv_nmos  w=4u    l=0.3u   ng=1   $ density of the replica
 XMSWITCH   CONTROL  EN       CASCADE  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ cuts I_CTL while disabled
 
 * PMOS mirror
 XMDIODE    CONTROL  CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ I_CTL
 XMCOPY1    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ ratio 2 into ISUM
 XMCOPY2    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2
-XMREPCOPY  IAUX  CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the replica
+XMREPCOPY  IAUX     CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the replica
 XMSINKCOPY SINKGATE CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the sink
 XMCONTROLOFF  CONTROL  EN  VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 

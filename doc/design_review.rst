@@ -219,7 +219,9 @@ findings with the fix as built and the test or run that covers each.
    * - S4
      - An I_CTL share of 0.4 gives a step over 60 MHz at code 0 at the worst corner.
      - high
-     - Eight floor units and a share near 0.6 at code 32, tt.
+     - Eight floor units lift the bias current at code 0. The largest step in the CI run is
+       45.0 MHz at tt and 35.7 MHz at ss_cold, with ff_hot not measured (59.6 MHz read without
+       the halves check).
      - Bench lsb at every corner and in ten samples (rows lsb_step, lsb_monotonic and both
        mismatch rows).
    * - S5
