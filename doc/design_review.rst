@@ -230,8 +230,9 @@ findings with the fix as built and the test or run that covers each.
      - medium
      - The cascode gate is IAUX times rppd plus a replica diode carrying half of I_CTL at
        the cascode's density; a sink below the replica removes that half again, so the
-       resistor carries IAUX alone. The drain stays within 0.226 to 0.236 V from V_CTL 0.5
-       to 1.1 V at tt.
+       resistor carries IAUX alone. In a lab DC run of the bias generator at tt, with the
+       triode device at 0.5 um before its final 0.3 um, the drain stayed within 0.226 to
+       0.236 V from V_CTL 0.5 to 1.1 V.
      - The core and bias block deck at every corner and crossing. The budget line of 1.8
        for I_CTL(1.1 V) over I_CTL(0.8 V) is missed (see
        ``doc/failures/bias-triode-mobility.rst``) and listed.
