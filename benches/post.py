@@ -31,13 +31,9 @@ def vdd():
     return float(os.environ.get("SIGNOFF_VDD", "nan"))
 
 
-def top(time, ring, start, stop=None):
-    return measure.swing_top(time, ring, start, time[-1] if stop is None else stop)
-
-
 def osc():
     time, ring, supply = measure.read_wrdata(folder() / "osc.txt", columns=4)
-    window = measure.window_frequency(time, ring, top(time, ring, SETTLE), SETTLE, time[-1])
+    window = measure.rail_window(time, ring, SETTLE, time[-1])
     inside = (time >= window.start) & (time <= window.stop)
     current = -np.trapezoid(supply[inside], time[inside]) / (window.stop - window.start)
     print(f"{window.cycles} cycles from {window.start * 1e9:.3f} ns, halves {window.first_half / 1e9:.5f} "
@@ -48,10 +44,9 @@ def osc():
 
 def range_():
     time, ring = measure.read_wrdata(folder() / "range_low.txt")
-    low = measure.window_frequency(time, ring, top(time, ring, SLOW_START), SLOW_START, time[-1],
-                                   least_cycles=SLOW_CYCLES)
+    low = measure.rail_window(time, ring, SLOW_START, time[-1], least_cycles=SLOW_CYCLES)
     time, ring, isum = measure.read_wrdata(folder() / "range_high.txt", columns=4)
-    high = measure.window_frequency(time, ring, top(time, ring, SETTLE), SETTLE, time[-1])
+    high = measure.rail_window(time, ring, SETTLE, time[-1])
     print(f"slow window {low.cycles} cycles, fast window {high.cycles} cycles")
     figure("v_isum_code63_v", isum[time >= SETTLE].mean())
     figure("f_lowest_ghz", low.ghz)
@@ -62,8 +57,7 @@ def lsb():
     frequencies = []
     for code in range(64):
         time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
-        frequencies.append(measure.window_frequency(time, ring, top(time, ring, LSB_SETTLE), LSB_SETTLE,
-                                                    time[-1]).frequency)
+        frequencies.append(measure.rail_window(time, ring, LSB_SETTLE, time[-1]).frequency)
     steps = np.diff(frequencies) / 1e6
     for code, frequency in enumerate(frequencies):
         step = f", step from code {code - 1} {steps[code - 1]:+.3f} MHz" if code else ""
@@ -76,7 +70,7 @@ def lsb():
 
 def startup():
     time, ring = measure.read_wrdata(folder() / "startup.txt")
-    rail = top(time, ring, FINAL_START, FINAL_STOP)
+    rail = measure.swing_top(time, ring, FINAL_START, FINAL_STOP)
     settle = measure.settle_time(time, ring, rail, ENABLE, FINAL_START, FINAL_STOP)
     final = measure.window_frequency(time, ring, rail, FINAL_START, FINAL_STOP)
     figure("final_ghz", final.ghz)

@@ -126,9 +126,7 @@ class Macro:
 
 
 def window(run, start=SETTLE, stop=None):
-    stop = run.time[-1] if stop is None else stop
-    top = measure.swing_top(run.time, run.ring, start, stop)
-    return measure.window_frequency(run.time, run.ring, top, start, stop)
+    return measure.rail_window(run.time, run.ring, start, run.time[-1] if stop is None else stop)
 
 
 def _need(name):

@@ -103,24 +103,24 @@ def swing_top(time, value, start, stop):
     return top
 
 
-def full_swing_periods(time, value, vdd):
-    """(start, stop) of each period between rising mid-supply crossings that swings below 25% and above 75% of vdd.
+def full_swing_periods(time, value, top):
+    """(start, stop) of each period between rising crossings of top/2 that swings below 25% and above 75% of top.
 
-    The ring swings between its shared starved rails, not the supply, so full swing means that every
-    cycle passes well beyond the trip points of the stage that it drives.
+    top is the level that the ring swings to, its rail rather than the supply, so full swing means
+    that every cycle passes well beyond the trip points of the stage that it drives.
     """
     time, value = _checked(time, value)
-    edges = crossings(time, value, vdd / 2, "rise")
+    edges = crossings(time, value, top / 2, "rise")
     periods = []
     for start, stop in zip(edges, edges[1:]):
         inside = (time >= start) & (time <= stop)
         span = value[inside]
-        if span.size and span.min() <= SWING_LOW * vdd and span.max() >= SWING_HIGH * vdd:
+        if span.size and span.min() <= SWING_LOW * top and span.max() >= SWING_HIGH * top:
             periods.append((start, stop))
     return periods
 
 
-def window_frequency(time, value, vdd, start, stop, least_cycles=LEAST_CYCLES, halves_mhz=HALVES_MHZ):
+def window_frequency(time, value, top, start, stop, least_cycles=LEAST_CYCLES, halves_mhz=HALVES_MHZ):
     """Mean frequency of the full-swing cycles inside [start, stop].
 
     The window is valid only with at least least_cycles full-swing cycles, every cycle in it
@@ -131,16 +131,16 @@ def window_frequency(time, value, vdd, start, stop, least_cycles=LEAST_CYCLES, h
     time, value = _checked(time, value)
     if time[0] > start or time[-1] < stop:
         raise MeasureError(f"window {start:g} to {stop:g} s is outside the waveform {time[0]:g} to {time[-1]:g} s")
-    edges = crossings(time, value, vdd / 2, "rise")
+    edges = crossings(time, value, top / 2, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     cycles = len(edges) - 1
     if cycles < least_cycles:
         raise MeasureError(f"{max(cycles, 0)} cycles in {start:g} to {stop:g} s, fewer than {least_cycles}")
-    swung = {round(one, 18) for one, _ in full_swing_periods(time, value, vdd)}
+    swung = {round(one, 18) for one, _ in full_swing_periods(time, value, top)}
     partial = [one for one in edges[:-1] if round(one, 18) not in swung]
     if partial:
         raise MeasureError(f"{len(partial)} of {cycles} cycles from {partial[0]:g} s do not swing from "
-                           f"{SWING_LOW:.0%} to {SWING_HIGH:.0%} of the supply")
+                           f"{SWING_LOW:.0%} to {SWING_HIGH:.0%} of the ring's top")
     middle = cycles // 2
     frequency = cycles / (edges[-1] - edges[0])
     first = middle / (edges[middle] - edges[0])
@@ -151,13 +151,18 @@ def window_frequency(time, value, vdd, start, stop, least_cycles=LEAST_CYCLES, h
     return Window(frequency, first, second, cycles, edges[0], edges[-1])
 
 
-def settle_time(time, value, vdd, enable, final_start, final_stop, tolerance=0.01):
+def rail_window(time, value, start, stop, **limits):
+    """window_frequency measured against the ring's own top inside [start, stop]."""
+    return window_frequency(time, value, swing_top(time, value, start, stop), start, stop, **limits)
+
+
+def settle_time(time, value, top, enable, final_start, final_stop, tolerance=0.01):
     """Last time after enable, in s from enable, at which a cycle's frequency lies outside tolerance of the final one.
 
     The final frequency is averaged over [final_start, final_stop]. A ring that never starts raises.
     """
-    final = window_frequency(time, value, vdd, final_start, final_stop).frequency
-    edges = crossings(time, value, vdd / 2, "rise")
+    final = window_frequency(time, value, top, final_start, final_stop).frequency
+    edges = crossings(time, value, top / 2, "rise")
     edges = edges[edges >= enable]
     if len(edges) < 2:
         raise MeasureError("the ring made no full cycle after enable")
