@@ -20,23 +20,23 @@
 let index = 0
 alterparam code = 1
 reset
-tran 5p 9n
-meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
+tran 5p 10n
+meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
 set railone = "$&railnow"
 destroy all
 alterparam code = 0
 reset
-tran 5p 9n
-meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
+tran 5p 10n
+meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
 set railnext = "$&railnow"
 while index < 64
   alterparam railic = $railnext
   destroy all
   alterparam code = $&index
   reset
-  tran 5p 9n
+  tran 5p 10n
   wrdata lsb_$&index v(xdut.ring)
-  meas tran railnow avg v(xdut.xcore.rail) from=6n to=9n
+  meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
   if index = 0
     set railnext = "$railone"
   else

@@ -22,14 +22,23 @@ POWER_STOP  = 30e-9
 
 
 def vctl_for(frequency, sweep):
-    """V_CTL that gives this frequency, by monotone interpolation of the sweep."""
+    """V_CTL that gives this frequency, interpolated on the rising sweep below it.
+
+    Only the points up to the first one at or above the frequency are used.
+    The points past it may lie on the bypass comparator's flat top, where
+    the frequency no longer rises, and no band frequency is read there.
+    """
     volts = np.array([vctl for vctl, _ in sweep])
     ghz = np.array([value for _, value in sweep])
-    if np.any(np.diff(ghz) <= 0):
-        raise bench.BenchError(f"frequency does not rise with V_CTL: {sweep}")
-    if not ghz[0] <= frequency <= ghz[-1]:
-        raise bench.BenchError(f"{frequency} GHz is outside the V_CTL range, {ghz[0]:.4f} to {ghz[-1]:.4f} GHz")
-    return float(np.interp(frequency, ghz, volts))
+    if np.any(np.diff(volts) <= 0):
+        raise bench.BenchError(f"V_CTL does not rise through the sweep: {sweep}")
+    reached = np.nonzero(ghz >= frequency)[0]
+    if ghz[0] > frequency or reached.size == 0:
+        raise bench.BenchError(f"{frequency} GHz is outside the V_CTL range, {ghz.min():.4f} to {ghz.max():.4f} GHz")
+    last = reached[0] + 1
+    if np.any(np.diff(ghz[:last]) <= 0):
+        raise bench.BenchError(f"frequency does not rise with V_CTL below {frequency} GHz: {sweep}")
+    return float(np.interp(frequency, ghz[:last], volts[:last]))
 
 
 def output(run, vdd):

@@ -8,7 +8,7 @@
 * blocks
 XCORE   VDD VSS VBP ENB RING IREF NR NF N0 N1 N2 N3 N4 N5 IAUX  figring_core
 XDAC    VDD VSS IREF D0 D1 D2 D3 D4 D5 EN ISUM NR NF N0 N1 N2 N3 N4 N5  figring_dac
-XBIAS   VDD VSS VCTL ISUM IAUX VBP EN ENB  figring_bias
+XBIAS   VDD VSS VCTL ISUM IAUX VBP EN ENB IREF  figring_bias
 XDRIVER VDD VSS RING OUT ENB  figring_driver
 
 * estimated wire loads between blocks

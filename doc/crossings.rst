@@ -12,13 +12,14 @@ figring crossing runs
 Before the corners count as closed, each block's shortest bench runs once outside CI at the
 crossings of process, temperature, supply and passives that the specification's ranges allow.
 This record gives those runs. Every run was made on 2026-12-23, one ngspice thread a run and at
-most two runs at a time. The runs are records and not sign-off. No ``signoff run`` and no
-``.ci/run`` was made, and the lsb, startup, trimmed, pushing, osc and standby benches were not
+most three runs at a time. The runs are records and not sign-off. No ``signoff run`` and no
+``.ci/run`` was made for them, and the lsb, startup, trimmed, pushing, osc and standby benches were not
 run at any crossing.
 
-Every figure below comes from the cells of commit edf4ce9, which hold the bias generator's
-header mirror at one to one with ISUM and the driver's decoupling as single instances. Runs made
-on earlier cells are named where they are used and give no figure in the tables.
+The figures of sections 2, 5 and 6 come from the cells with the composite ISUM mirrors and the
+floor current in the bias generator. Those of sections 3 and 4 come from the cells of commit
+edf4ce9, whose DAC and driver are the present ones. Runs made on earlier cells are named where
+they are used and give no figure in the tables.
 
 The block decks use the schematics of ``cells/``. The whole-macro runs through ``signoff sim``
 use the schematics of the DAC, bias and driver and the core extracted from its layout
@@ -79,31 +80,17 @@ difference moves no figure.
 
 The deck ``benches/blocks/core_bias.sp`` runs the core and the bias generator with an ideal
 current source in place of the DAC's steering, at three settings. The main setting is code 32
-at V_CTL 0.8 V, the low setting code 0 at 0.5 V and the high setting code 63 at 1.1 V. Each
-crossing ran once, at ss_hot and ff_cold from 05:14 UTC and at the others from 04:36 UTC:
+at V_CTL 0.8 V, the low setting code 0 at 0.5 V and the high setting code 63 at 1.1 V. The bias
+generator of these runs has the composite ISUM mirrors, the floor of 16 reference units and the
+triode device of 0.35 um (doc/failures/bias-mirror-drain-voltage.rst). Each crossing ran once,
+three at a time, from 08:23 UTC:
 
 .. code-block:: none
 
-   python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME --out build/crossings/core_bias.NAME
+   python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME --out build/crossings2/core_bias.NAME
 
-The deck of commit 1b86473 ran without an ngspice error and every measure found its edges, at
-ss_hot from 04:19 UTC. Two of its figures were not what their names say, and the deck was
-changed before the runs in this section. The changed deck is the one of commit edf4ce9.
-
-- The crossing level was half of the sample mean of v(xcore.rail) over the whole run. That
-  mean counts the disabled rail before 10 ns and weights the samples crowded at the edges. The
-  level is now half of the time average of v(xcore.rail) over the second half of the run,
-  printed as rail_main, rail_low and rail_high.
-- i_ring was the current of the core's supply, which also feeds the DAC unit array. It is now
-  the header current, the core current less the units' current into IREF, IAUX and the drains.
-  The core current and the units' current are printed as i_core and i_units.
-
-The changed deck first ran at ss_hot and ff_cold from 04:28 UTC. Against the run from 04:19
-UTC, it moved f_main at ss_hot by 0.01 MHz and settle_main by 0.006 ns, and i_ring_main from
-293.7 uA, the core current, to 246.3 uA. These three runs used the bias cell of commit 1b86473,
-whose header mirror was 1.1 times ISUM. The runs at ss_hot and ff_cold were repeated on the
-cells of commit edf4ce9 from 05:14 UTC, and the one-to-one mirror lowered f_main by 246 MHz at
-ss_hot and by 445 MHz at ff_cold.
+The same deck also ran once at tt, ss_cold and ff_hot in that batch. The runs of the earlier
+bias generator, with a single-device ISUM mirror, are no longer given here.
 
 2.2 Frequency
 ~~~~~~~~~~~~~
@@ -123,51 +110,51 @@ bench judges on the whole macro.
      - High
      - High, at least 5.1 GHz
    * - ss_hot
-     - 3.445 GHz
-     - 1.462 GHz
+     - 3.480 GHz
+     - 1.850 GHz
      - met
      - 5.260 GHz
      - met
    * - ff_cold
-     - 5.209 GHz
-     - 2.316 GHz
+     - 4.978 GHz
+     - 2.451 GHz
      - met
      - 9.959 GHz
      - met
    * - ff_hot_low
-     - 4.792 GHz
-     - 2.545 GHz
+     - 4.505 GHz
+     - 2.657 GHz
      - met
      - 8.013 GHz
      - met
    * - ss_cold_high
-     - 3.619 GHz
-     - 1.117 GHz
+     - 3.746 GHz
+     - 1.579 GHz
      - met
      - 6.896 GHz
      - met
    * - ss_bcs
-     - 3.184 GHz
-     - 0.993 GHz
+     - 3.459 GHz
+     - 1.522 GHz
      - met
      - 5.395 GHz
      - met
    * - ff_wcs
-     - 5.191 GHz
-     - 2.750 GHz
+     - 4.713 GHz
+     - 2.732 GHz
      - met
      - 9.407 GHz
      - met
 
-Every window held at least 116 cycles, and its two halves agreed within 0.25 MHz.
+Every window held at least 142 cycles, and its two halves agreed within 0.37 MHz.
 
 2.3 Currents and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring and bias currents, V(ISUM) and the settling time are given below. I_ring is the
-header current and I_bias the bias generator's supply current. The DAC unit array drew 47.4 to
-47.7 uA from the core's supply at every crossing. The deck prints no triode drain voltage and
-no I_CTL.
+header current and I_bias the bias generator's supply current, which now includes the floor
+current. The DAC unit array drew 47.4 to 47.7 uA from the core's supply at every crossing. The
+deck prints no triode drain voltage and no I_CTL.
 
 .. list-table::
    :header-rows: 1
@@ -178,38 +165,40 @@ no I_CTL.
      - V(ISUM) low, main, high
      - Settling low, main, high
    * - ss_hot
-     - 73, 224, 405 uA
-     - 66.1 uA
-     - 0.252, 0.321, 0.354 V
-     - 25.5, 11.9, 5.2 ns
+     - 99, 227, 405 uA
+     - 79.9 uA
+     - 0.311, 0.364, 0.395 V
+     - 27.1, 15.5, 4.7 ns
    * - ff_cold
-     - 127, 363, 908 uA
-     - 118.2 uA
-     - 0.287, 0.336, 0.359 V
-     - 18.9, 9.8, 4.4 ns
+     - 136, 341, 908 uA
+     - 132.8 uA
+     - 0.325, 0.368, 0.392 V
+     - 21.9, 12.4, 3.7 ns
    * - ff_hot_low
-     - 123, 298, 646 uA
-     - 84.4 uA
-     - 0.169, 0.228, 0.257 V
-     - 17.2, 9.6, 3.9 ns
+     - 130, 272, 646 uA
+     - 93.4 uA
+     - 0.217, 0.265, 0.293 V
+     - 20.6, 13.0, 3.6 ns
    * - ss_cold_high
-     - 60, 254, 602 uA
-     - 83.4 uA
-     - 0.367, 0.425, 0.454 V
-     - 30.9, 12.4, 6.1 ns
+     - 91, 266, 602 uA
+     - 101.9 uA
+     - 0.414, 0.461, 0.491 V
+     - 26.3, 15.1, 4.5 ns
    * - ss_bcs
-     - 52, 214, 426 uA
-     - 76.5 uA
-     - 0.367, 0.424, 0.451 V
-     - 25.6, 12.1, 5.6 ns
+     - 86, 237, 426 uA
+     - 97.7 uA
+     - 0.414, 0.460, 0.487 V
+     - 29.1, 14.6, 4.8 ns
    * - ff_wcs
-     - 139, 338, 844 uA
-     - 91.4 uA
-     - 0.171, 0.230, 0.260 V
-     - 16.9, 9.8, 6.0 ns
+     - 138, 294, 844 uA
+     - 97.7 uA
+     - 0.218, 0.267, 0.296 V
+     - 20.5, 13.2, 5.5 ns
 
 Settling is the time from EN to the last cycle outside 1% of the window's frequency. V(ISUM)
-stays below 0.6 V at every crossing.
+stays below 0.6 V at every crossing. The composite mirrors load ISUM with about five times the
+gate area of the single devices, and the main setting settles 2.5 to 3.6 ns later than with
+the earlier bias generator at the same crossings.
 
 3. Trim DAC block deck
 ----------------------
@@ -434,11 +423,12 @@ the driver's DC power are given below as their range over the three band frequen
 5. Whole-macro range run
 ------------------------
 
-The range bench ran once at ss_hot on 2026-12-23 from 04:54 UTC, for 4.1 minutes:
+The range bench ran once at ss_hot on 2026-12-23 from 08:40 UTC, beside the band runs of
+section 6:
 
 .. code-block:: none
 
-   signoff sim signoff/crossings/figring.toml range --corner ss_hot --out build/crossings/range_ss_hot
+   signoff sim signoff/crossings/figring.toml range --corner ss_hot --out build/crossings2/range_ss_hot
 
 Its figures are given below against the limits of the range rows.
 
@@ -452,24 +442,24 @@ Its figures are given below against the limits of the range rows.
      - At least 5.1 GHz
      - V(ISUM) at code 63
    * - ss_hot
-     - 1.411 GHz
+     - 1.816 GHz
      - met
      - 5.102 GHz
      - met
-     - 0.357 V
+     - 0.399 V
 
-The slow window held 168 cycles and the fast window 30. The highest frequency clears its limit
-by 1.7 MHz.
+The highest frequency clears its limit by 1.7 MHz, as with the earlier bias generator, because
+at V_CTL 1.1 V the bypass comparator holds the header gate at VSS and the mirror no longer sets
+the current.
 
 6. Whole-macro band run
 -----------------------
 
-The band bench ran once at ss_bcs and ff_wcs on 2026-12-23 from 04:59 UTC, for 10.9 minutes
-on two cores:
+The band bench ran once at ss_bcs and ff_wcs on 2026-12-23 from 08:40 UTC, on two cores:
 
 .. code-block:: none
 
-   signoff sim signoff/crossings/figring.toml band --corner ss_bcs,ff_wcs -j 2 --out build/crossings/band_crossed
+   signoff sim signoff/crossings/figring.toml band --corner ss_bcs,ff_wcs -j 2 --out build/crossings2/band_crossed
 
 Each run trims at 25 C and 1.2 V with V_CTL at 0.8 V and then runs the trimmed code at the
 crossing's own supply and temperature. The crossing configuration has no rows, so each
@@ -488,24 +478,26 @@ supply. The figures are given below against the limits of the band rows.
      - V_CTL 1.1 V
      - At least 4.25 GHz
    * - ss_bcs
-     - 53
+     - 50
      - 0
-     - 3.017 GHz
+     - 3.130 GHz
      - met
-     - 3.819 GHz
+     - 3.990 GHz
      - 5.257 GHz
      - met
    * - ff_wcs
-     - 5
+     - 7
      - 0
-     - 3.138 GHz
+     - 3.129 GHz
      - met
-     - 4.322 GHz
+     - 4.127 GHz
      - 9.490 GHz
      - met
 
-4.0 GHz lies inside the trim span at both crossings. Code 53 gave 3.991 GHz at ss_bcs and
-code 5 gave 4.003 GHz at ff_wcs, at 25 C and 1.2 V.
+4.0 GHz lies inside the trim span at both crossings. Code 50 gave 3.996 GHz at ss_bcs and
+code 7 gave 4.002 GHz at ff_wcs, at 25 C and 1.2 V. Code 63 at ss_bcs gave 4.264 GHz, above
+the plan's 4.15 GHz. Code 0 at ff_wcs gave 3.739 GHz, above the plan's 3.7 GHz, so the trim
+reach of the plan is missed at that crossing by 39 MHz while the trim itself still lands.
 
 7. Misses
 ---------
@@ -518,4 +510,5 @@ No figure in these runs misses a limit of the specification. The points below ar
 - The DAC's bit cascodes sit below their saturation voltage at ss_hot (-16 mV) and at
   ff_hot_low (-4 mV), with ISUM pinned at 0.6 V and code 63.
 - The whole-macro range_high figure at ss_hot, 5.102 GHz, is 1.7 MHz above its limit.
+- Code 0 at ff_wcs, 25 C and 1.2 V gives 3.739 GHz, over the plan's 3.7 GHz.
 - The band figures cover one point at each of ss_bcs and ff_wcs, not the band rows' four.

@@ -72,8 +72,11 @@ The bias generator drives a triode NMOS from V_CTL. An NMOS cascode holds its dr
 times a poly resistor (about 0.23 V), because the cascode's gate is that voltage plus the V_GS
 of a replica diode at the cascode's density. A sink below the replica removes the replica's
 share of I_CTL, so the resistor carries IAUX alone. A PMOS mirror copies twice I_CTL into
-ISUM, a wide NMOS diode where I_DAC joins. A mirror from ISUM feeds the VBP diode, a sixth of
-the header, which reaches the header's gate through 2 kohm. Above five sixths of VDD on
+ISUM, a wide NMOS diode where I_DAC and a floor of 16 units from the reference join. A 1:1
+mirror from ISUM feeds the VBP diode, a sixth of the header, which reaches the header's gate
+through 2 kohm. Both sides of that mirror are composite devices, a wide top NMOS over the
+bottom one on a common gate, so that the copy does not follow VBPD's drain voltage with
+supply and temperature. Above five sixths of VDD on
 V_CTL, a comparator (a resistor divider, an NMOS pair and a level stage) pulls the header
 gate to VSS, so that the header passes the current for the top of the range at the slow
 corner.

@@ -52,7 +52,7 @@ VDRAINS    DRAINS    0        0.6
 * Blocks
 * ------------------------------------------------------------------------------
 
-XBIAS    VDDBIAS  0  VCTL  ISUM  IAUX  VBP  EN  ENB  figring_bias
+XBIAS    VDDBIAS  0  VCTL  ISUM  IAUX  VBP  EN  ENB  IREF  figring_bias
 XCORE    VDDRING  0  VBP   ENB   RING  IREF  IREF  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  DRAINS  IAUXCORE  figring_core
 VSENSEAUX  IAUXCORE  IAUX  0
 XDRIVER  VDD      0  RING  OUT   ENB   figring_driver
