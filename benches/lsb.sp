@@ -20,23 +20,23 @@
 let index = 0
 alterparam code = 1
 reset
-tran 5p 10n
-meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
+tran 5p 11n
+meas tran railnow avg v(xdut.xcore.rail) from=8n to=11n
 set railone = "$&railnow"
 destroy all
 alterparam code = 0
 reset
-tran 5p 10n
-meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
+tran 5p 11n
+meas tran railnow avg v(xdut.xcore.rail) from=8n to=11n
 set railnext = "$&railnow"
 while index < 64
   alterparam railic = $railnext
   destroy all
   alterparam code = $&index
   reset
-  tran 5p 10n
+  tran 5p 11n
   wrdata lsb_$&index v(xdut.ring)
-  meas tran railnow avg v(xdut.xcore.rail) from=7n to=10n
+  meas tran railnow avg v(xdut.xcore.rail) from=8n to=11n
   if index = 0
     set railnext = "$railone"
   else

@@ -117,8 +117,8 @@ with code, and values that cannot be this macro's frequencies in GHz.
 3.4 Tuning
 ~~~~~~~~~~
 
-Below the comparator's threshold the frequency follows I_CTL, which rises about 1.3 times
-from V_CTL 0.8 to 1.0 V at tt. Above the threshold the frequency rises steeply to the top of
+Below the comparator's threshold the frequency follows I_CTL, which rises 1.46 times from
+V_CTL 0.8 to 1.0 V at tt in a DC lab deck of the bias generator. Above the threshold the frequency rises steeply to the top of
 the range. An FM modulation should stay below the threshold, which is five sixths of VDD.
 
 4. Characteristics

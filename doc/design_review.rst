@@ -215,7 +215,9 @@ findings with the fix as built and the test or run that covers each.
      - The trim reach is sized at the locked corners with room for the crossed pairings.
        Beyond code 0 or 63 the search returns the end code with a flag that the benches
        print as trim_outside_span.
-     - ``tests/test_trim.py`` (both end codes). Bench band once with the passives crossed.
+     - ``tests/test_trim.py`` (both end codes). Bench band once with the passives crossed
+       (``doc/crossings.rst``): 4.0 GHz lies inside the span at ss_bcs (code 50) and ff_wcs
+       (code 7), though code 0 at ff_wcs gives 3.739 GHz against the plan's 3.7 GHz.
    * - S4
      - An I_CTL share of 0.4 gives a step over 60 MHz at code 0 at the worst corner.
      - high
@@ -230,9 +232,9 @@ findings with the fix as built and the test or run that covers each.
      - medium
      - The cascode gate is IAUX times rppd plus a replica diode carrying half of I_CTL at
        the cascode's density; a sink below the replica removes that half again, so the
-       resistor carries IAUX alone. In a lab DC run of the bias generator at tt, with the
-       triode device at 0.5 um before its final 0.3 um, the drain stayed within 0.226 to
-       0.236 V from V_CTL 0.5 to 1.1 V.
+       resistor carries IAUX alone. In a DC lab deck of the bias generator with the
+       triode device at its final 0.35 um, the drain at V_CTL 0.8 V was 0.245 V at tt,
+       0.266 V at ss_cold and 0.226 V at ff_hot, within 9% of its tt value.
      - The core and bias block deck at every corner and crossing. The budget line of 1.8
        for I_CTL(1.1 V) over I_CTL(0.8 V) is missed (see
        ``doc/failures/bias-triode-mobility.rst``) and listed.

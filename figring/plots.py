@@ -83,8 +83,8 @@ def main(argv):
     """python3 -m figring.plots [RUN_FOLDER]: the spec folder of a sign-off run or sim."""
     runs = Path(argv[0]) if argv else RUNS
     PLOTS.mkdir(parents=True, exist_ok=True)
-    _save("lsb.png", "Frequency against trim code, schematic", "trim code", "frequency at V_CTL 0.8 V (GHz)", _lsb, runs)
-    _save("tuning.png", "Tuning after trim, schematic", "V_CTL (V)", "frequency (GHz)", _tuning, runs)
+    _save("lsb.png", "Frequency against trim code, extracted core", "trim code", "frequency at V_CTL 0.8 V (GHz)", _lsb, runs)
+    _save("tuning.png", "Tuning after trim, extracted core", "V_CTL (V)", "frequency (GHz)", _tuning, runs)
     print(f"plots written to {PLOTS}")
 
 
