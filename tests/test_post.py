@@ -70,9 +70,10 @@ def test_lsb_largest_step_found_in_either_half(post, tmp_path, capsys):
 
 
 def test_lsb_lagged_staircase_is_refused(post, tmp_path):
+    # The lag leaves about 1.7 MHz between the halves of the window from 7 ns.
     ghz = [3.0 + 0.035 * code for code in range(64)]
     ghz[40:] = [value - 0.045 for value in ghz[40:]]
-    staircase(tmp_path, ghz, lag=2.4e-9)
+    staircase(tmp_path, ghz, lag=3.2e-9)
     with pytest.raises(measure.MeasureError, match="halves"):
         post["lsb"]()
 
