@@ -8,3 +8,7 @@ Read again from the same files with the window from 6 ns to 9 ns, every code at 
 A window from 5.5 ns in a run of 10 ns a code, with each rail start the mean over 7 to 10 ns, then ran in a clean-clone CI run on the composite ISUM mirrors. It passed at tt, ss_cold and in samples 1 to 5, but at ff_hot codes 28 to 34 had halves of -0.85 to -1.02 MHz, and code 33 missed the check.
 Read again from that run's files with the stop at 10 ns, the worst halves at ff_hot were -0.78 MHz from 6 ns, -0.65 MHz from 6.5 ns and -0.60 MHz from 7 ns, and in samples 1 to 5 they fell from up to 0.94 MHz to up to 0.79 MHz from 6.5 ns. The frequency at ff_hot's middle codes still rises slowly through the window, so a longer window alone would not help.
 The fix is a window from 7 ns in a run of 11 ns a code, with each rail start the mean over 8 to 11 ns. It costs two nanoseconds a code against the run of 9 ns, about 22% of the lsb run. The slowest code, code 0 at ss_cold at 2.59 GHz, keeps ten cycles in the window.
+
+In the next clean-clone run, stopped once its lsb runs had ended, the window from 7 ns held at tt, ss_cold, ff_hot and in samples 1 to 9, with halves of at most 0.93 MHz, but sample 10 missed the check at code 57 by 1.07 MHz.
+The halves in the samples jump from code to code (in sample 1, -0.16, -0.92 and -0.55 MHz at codes 47 to 49), so this residue is not a settling that a later window removes in the same way as the drift at ff_hot.
+Its source is not found. Both mismatch rows stay listed as not measured in sample 10, with the figures read from the same files without the check.
