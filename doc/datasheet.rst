@@ -126,8 +126,9 @@ the range. An FM modulation should stay below the threshold, which is five sixth
 
 The table below gives the rows of the specification at the three locked corners (tt at 1.2 V
 and 25 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 105 C) from the clean-clone CI run
-of 2026-12-23. The band and output rows also run at the corner's other temperature and supply
-ends. A dash means not measured, for the reason given in section 6.
+named in the README, on the extracted core with the other blocks as schematics. The band and
+output rows also run at the corner's other temperature and supply ends. An empty cell means
+that the row is not judged at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -139,29 +140,29 @@ ends. A dash means not measured, for the reason given in section 6.
      - ff_hot
    * - Trim code at 25 C, 1.2 V
      -
-     - 26
-     - 54
-     - 7
+     - 27
+     - 50
+     - 9
    * - Frequency at code 32, V_CTL 0.8 V
      - 3.1 to 5.1 GHz (tt)
-     - 4.190 GHz
+     - 4.155 GHz
      -
-     -
+     - 
    * - Lowest setting, code 0, V_CTL 0.5 V
      - at most 3.1 GHz
-     - 1.728 GHz
-     - 0.962 GHz
-     - 2.759 GHz
+     - 2.068 GHz
+     - 1.496 GHz
+     - 2.794 GHz
    * - Highest setting, code 63, V_CTL 1.1 V
      - at least 5.1 GHz
      - 7.219 GHz
      - 5.207 GHz
-     - 9.574 GHz
+     - 9.573 GHz
    * - Highest f at V_CTL 0.5 V over temperature and supply
      - at most 3.75 GHz
-     - 3.636 GHz
-     - 3.980 GHz
-     - 3.287 GHz
+     - 3.449 GHz
+     - 3.692 GHz
+     - 3.240 GHz
    * - Lowest f at V_CTL 1.1 V over temperature and supply
      - at least 4.25 GHz
      - 6.429 GHz
@@ -169,60 +170,71 @@ ends. A dash means not measured, for the reason given in section 6.
      - 8.086 GHz
    * - Trimmed centre frequency
      - 3.975 to 4.025 GHz (tt)
-     - 3.991 GHz
      - 4.006 GHz
-     - 4.023 GHz
+     - 3.992 GHz
+     - 4.015 GHz
    * - Largest step between codes
      - at most 60 MHz
-     - 45.0 MHz
-     - 35.7 MHz
-     - -
+     - 36.1 MHz
+     - 29.8 MHz
+     - 43.9 MHz
    * - Smallest step between codes
      - at least 0 MHz
-     - 22.8 MHz
-     - 16.3 MHz
-     - -
+     - 22.5 MHz
+     - 13.2 MHz
+     - 28.9 MHz
    * - Output power across the band
      - -24 to -14.3 dBm
      - -18.80 to -18.67 dBm
-     - -
+     - -21.12 to -20.86 dBm
      - -17.33 to -17.24 dBm
    * - Second harmonic below the fundamental
      - at least 8 dB
      - 23.4 dB
-     - -
+     - 22.3 dB
      - 25.3 dB
    * - Third harmonic below the fundamental
      - at least 8 dB
-     - 14.7 dB
-     - -
+     - 14.6 dB
+     - 22.0 dB
      - 12.4 dB
    * - Enable to 1% of final frequency, V_CTL 0.5 and 1.1 V
      - at most 100 ns
-     - 13.6 and 5.5 ns
-     - 17.8 and 7.0 ns
-     - 11.1 and 6.6 ns
+     - 16.8 and 5.3 ns
+     - 19.3 and 5.3 ns
+     - 14.0 and 5.9 ns
    * - DC power at 4.25 GHz
      - at most 1.2 mW (tt)
-     - 1.013 mW
-     -
-     - 1.124 mW
+     - 1.033 mW
+     - 0.904 mW
+     - 1.150 mW
    * - Supply pushing after trim (stretch)
      - at most 2 GHz/V
-     - 3.42 GHz/V
-     - 4.47 GHz/V
-     - 2.64 GHz/V
+     - 1.96 GHz/V
+     - 3.32 GHz/V
+     - 1.31 GHz/V
    * - Supply current with EN low (design budget)
      - at most 60 uA
-     - 67.6 uA
-     - 61.2 uA
-     - 83.8 uA
+     - 76.2 uA
+     - 69.7 uA
+     - 92.1 uA
 
 The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
-corner's process. The figure at ss_cold comes from the trimmed run at ss, 105 C, 1.14 V, whose
-trim is the same, because the run at ss_cold stopped after its trim. In ten mismatch samples at tt, six lsb runs gave steps of 21.9 to 46.5 MHz
-and four gave no figure. At the two crossings of output power the trimmed part gives -16.47 to
--16.40 dBm at ff, -40 C, 1.26 V and -21.86 to -21.70 dBm at ss, 105 C, 1.14 V.
+corner's process. In ten mismatch samples at tt, nine lsb runs gave largest steps of 35.4 to
+36.8 MHz and smallest steps of 19.8 to 23.2 MHz, and sample 10 gave no figure (section 6). At
+the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff, -40 C, 1.26 V and
+-21.83 to -21.70 dBm at ss, 105 C, 1.14 V.
+
+4.1 Plots
+~~~~~~~~~
+
+The plots below are drawn by ``figring/plots.py`` from the logs of the same CI run.
+
+.. image:: plots/tuning.png
+   :width: 60%
+
+.. image:: plots/lsb.png
+   :width: 60%
 
 5. Core layout
 --------------
@@ -242,19 +254,16 @@ extracted over the three corners, within 2% of its schematic, and the D5 units g
 The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
-- band_low at ss: 3.980 GHz at 105 C and 1.26 V with the code trimmed at 25 C, against at most
-  3.75 GHz (``doc/failures/band-low-ss-hot.rst``).
-- lsb_step and lsb_monotonic at ff_hot, and both mismatch rows in samples 1, 7, 9 and 10: the
-  windows missed the 1 MHz halves check by up to 1.49 MHz. Read without the check, the steps
-  are 29.3 to 59.6 MHz at ff_hot and 20.7 to 46.5 MHz in those samples
-  (``doc/failures/bench-lsb-halves-residual.rst``).
-- Output power and harmonics at ss_cold: the trimmed bench refused a V_CTL sweep whose top lies
-  flat above the bypass threshold (``doc/failures/bench-flat-top.rst``).
+- lsb_step_mismatch and lsb_monotonic_mismatch in sample 10: the window missed the 1 MHz
+  halves check at code 57 by 1.07 MHz. Read without the check, that sample's steps are 22.7 to
+  35.3 MHz (``doc/failures/bench-lsb-halves-residual.rst``).
 - The model, its agreement row and the phase-noise estimate are not built.
-- Supply pushing (stretch) is 2.64 to 4.47 GHz/V against 2 GHz/V, and standby current is 61 to
-  84 uA against the 60 uA design budget.
+- Standby current is 69.7 to 92.1 uA against the 60 uA design budget, because the DAC and the
+  floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).
+- Supply pushing (stretch) is 3.32 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.96 GHz/V)
+  and ff_hot (1.31 GHz/V).
 
 The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
 at low supply, slow and cold at high supply, passives against transistors) are recorded in
-``doc/crossings.rst``. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are of the first
-cut's ring and are kept only until the model's plots replace them.
+``doc/crossings.rst``. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are drawn by
+``figring/plots.py`` from the logs of the CI run named in the README.

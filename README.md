@@ -30,42 +30,56 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF FAIL`, because eight of its failed items (the lsb and output rows that gave no figure) were not yet on the pending list of the commit that it tested. The list now holds them. After that run no circuit or configuration changed, the trimmed bench changed in one comment only, and the driver block deck, which CI does not run, gained its ENB port. No model exists yet, so model_agreement and phase_noise are not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23 at commit 08c80da, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF OPEN`, because everything that failed is on the pending list, and the core's run ended `SIGNOFF PASS`. The planted circuit fault (bypass comparator inputs swapped) was caught. No model exists yet, so model_agreement and phase_noise are not built. The commit after that run changed only documents, the two plots (drawn from that run's logs) and the reasons of pending lines without a colon, which the sign-off does not judge.
 
 The table gives each row of the specification with its worst figure.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| osc_typical | 3.1 to 5.1 GHz | 4.190 GHz | tt | met |
-| range_low | at most 3.1 GHz | 2.759 GHz | ff_hot | met |
+| osc_typical | 3.1 to 5.1 GHz | 4.155 GHz | tt | met |
+| range_low | at most 3.1 GHz | 2.794 GHz | ff_hot | met |
 | range_high | at least 5.1 GHz | 5.207 GHz | ss_cold | met |
-| band_low | at most 3.75 GHz | 3.980 GHz | ss, 105 C, 1.26 V, code 54 | missed |
-| band_high | at least 4.25 GHz | 5.102 GHz | ss, 105 C, 1.14 V, code 54 | met, above the bypass threshold |
-| trim_centre | 3.975 to 4.025 GHz | 3.991 GHz (code 26) | tt | met |
-| lsb_step | at most 60 MHz | 45.0 MHz | tt | met at tt and ss_cold, not measured at ff_hot |
-| lsb_monotonic | at least 0 MHz | 16.3 MHz | ss_cold | met at tt and ss_cold, not measured at ff_hot |
-| lsb_step_mismatch | at most 60 MHz | 46.5 MHz | tt, sample 3 | met in six samples, not measured in four |
-| lsb_monotonic_mismatch | at least 0 MHz | 21.9 MHz | tt, sample 5 | met in six samples, not measured in four |
-| pout_min | at least -24 dBm | -18.80 dBm | tt | met at tt and ff_hot, not measured at ss_cold |
-| pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met at tt and ff_hot, not measured at ss_cold |
-| h2_rejection | at least 8 dB | 23.4 dB | tt | met at tt and ff_hot, not measured at ss_cold |
-| h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met at tt and ff_hot, not measured at ss_cold |
-| settle | at most 100 ns | 17.8 ns | ss_cold, V_CTL 0.5 V | met |
-| dc_power | at most 1.2 mW | 1.013 mW | tt | met |
+| band_low | at most 3.75 GHz | 3.692 GHz | ss, 105 C, 1.26 V, code 50 | met |
+| band_high | at least 4.25 GHz | 5.102 GHz | ss, 105 C, 1.14 V, code 50 | met, above the bypass threshold |
+| trim_centre | 3.975 to 4.025 GHz | 4.006 GHz (code 27) | tt | met |
+| lsb_step | at most 60 MHz | 43.9 MHz | ff_hot | met |
+| lsb_monotonic | at least 0 MHz | 13.2 MHz | ss_cold | met |
+| lsb_step_mismatch | at most 60 MHz | | | not measured in sample 10; 35.4 to 36.8 MHz in the other nine |
+| lsb_monotonic_mismatch | at least 0 MHz | | | not measured in sample 10; 19.8 to 23.2 MHz in the other nine |
+| pout_min | at least -24 dBm | -21.12 dBm | ss_cold | met |
+| pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met |
+| h2_rejection | at least 8 dB | 22.3 dB | ss_cold | met |
+| h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met |
+| settle | at most 100 ns | 19.3 ns | ss_cold, V_CTL 0.5 V | met |
+| dc_power | at most 1.2 mW | 1.033 mW | tt | met |
 | model_agreement | at most 3% | | | not built |
 | phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
-| supply_pushing (stretch) | at most 2 GHz/V | 4.47 GHz/V | ss_cold | missed |
+| supply_pushing (stretch) | at most 2 GHz/V | 3.32 GHz/V | ss_cold | missed at ss_cold, met at tt (1.96) and ff_hot (1.31) |
 | pout_max_ff_cold | at most -14.3 dBm | -16.40 dBm | ff, -40 C, 1.26 V | met |
 | pout_min_ff_cold | at least -24 dBm | -16.47 dBm | ff, -40 C, 1.26 V | met |
-| pout_min_ss_hot | at least -24 dBm | -21.86 dBm | ss, 105 C, 1.14 V | met |
+| pout_min_ss_hot | at least -24 dBm | -21.83 dBm | ss, 105 C, 1.14 V | met |
 | pout_max_ss_hot | at most -14.3 dBm | -21.70 dBm | ss, 105 C, 1.14 V | met |
-| standby_current (design budget) | at most 60 uA | 83.8 uA | ff_hot | missed |
+| standby_current (design budget) | at most 60 uA | 92.1 uA | ff_hot | missed |
 
 The core cell is 43.69 by 48.08 um (2100.6 um2) and carries 370 fF of extracted wiring. Its own rows give a ring frequency of 3.81 to 4.49 GHz with 270 uA in the header and a D5 to reference ratio of 1.597 to 1.608, against 1.6 for 32 over 20 units.
 
-"Not measured" means that a run gave no figure: the lsb runs at ff_hot and in samples 1, 7, 9 and 10 failed the 1 MHz halves check of their windows by up to 1.49 MHz, and the trimmed run at ss_cold refused its V_CTL sweep, whose top lies flat above the bypass threshold. Their reasons, and the figures read from the same waveforms without the check, are in `signoff/pending`. The band is covered at every corner, but at tt, 105 C, 1.14 V and at ss, -40 C, 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (4.05 and 3.84 GHz at V_CTL 0.9 V).
+The lsb run of sample 10 gave no figure, because the 1 MHz halves check of its window failed at code 57 by 1.07 MHz. Its steps read from the same files without the check are 22.7 to 35.3 MHz, and both mismatch rows stand in `signoff/pending`. The band is covered at every corner, but at 105 C and 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (3.90 to 4.02 GHz at V_CTL 0.9 V).
 
-The spec check of the macro's sign-off run took 85 minutes (5122 s) on 8 cores, and the whole `.ci/run` took 90 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The lsb runs, 13 of them at 64 codes each, take most of the time.
+The spec check of the macro's sign-off run took 62 minutes (3730 s) on 8 cores, and the whole `.ci/run` took 66 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The table below gives each bench's time, the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run. Most of it is in the lsb runs, 13 of them at 64 codes each.
+
+| Bench | CPU minutes | ngspice runs | Longest corner |
+|---|---|---|---|
+| lsb | 225.5 | 13 | 23.4 min |
+| band | 95.8 | 40 | 8.6 min |
+| trimmed | 64.8 | 22 | 14.1 min |
+| startup | 29.9 | 6 | 6.7 min |
+| pushing | 20.2 | 13 | 7.2 min |
+| range | 10.8 | 3 | 5.0 min |
+| osc | 0.5 | 1 | 0.5 min |
+| standby | 0.2 | 3 | 0.1 min |
+
+An lsb run takes 17 to 23 minutes against the 4-minute aim of the plan. Loosening ngspice's reltol from 1e-4 to 1e-3 ran one code 2.6 times faster in a lab run at ff_hot, but moved code 31 by 22 MHz, so the benches keep 1e-4.
+
 ## Running it
 
 The project needs these tools on the machine:
