@@ -40,10 +40,10 @@ def figures(text):
 
 
 def staircase(folder, ghz, lag=None):
-    """One file a code. With lag, each code starts at the previous code's frequency and approaches its own."""
+    """One file a code, 10 ns as the deck runs. With lag, each code starts at the previous code's frequency."""
     for code, frequency in enumerate(ghz):
         previous = ghz[code - 1] if code and lag else frequency
-        time, ring = waveform(lambda t: 1e9 * (frequency + (previous - frequency) * np.exp(-t / (lag or 1))), 11e-9)
+        time, ring = waveform(lambda t: 1e9 * (frequency + (previous - frequency) * np.exp(-t / (lag or 1))), 10e-9)
         write(folder / f"lsb_{code}", time, ring)
 
 
@@ -70,10 +70,10 @@ def test_lsb_largest_step_found_in_either_half(post, tmp_path, capsys):
 
 
 def test_lsb_lagged_staircase_is_refused(post, tmp_path):
-    # The lag leaves about 1.7 MHz between the halves of the window from 7 ns.
+    # The lag leaves about 1.7 MHz between the halves of the window from 6 ns.
     ghz = [3.0 + 0.035 * code for code in range(64)]
     ghz[40:] = [value - 0.045 for value in ghz[40:]]
-    staircase(tmp_path, ghz, lag=3.2e-9)
+    staircase(tmp_path, ghz, lag=3.0e-9)
     with pytest.raises(measure.MeasureError, match="halves"):
         post["lsb"]()
 
