@@ -175,14 +175,14 @@ that the row is not judged at that corner.
      - 4.015 GHz
    * - Largest step between codes
      - at most 60 MHz
-     - 36.1 MHz
+     - 36.0 MHz
      - 29.8 MHz
-     - 43.9 MHz
+     - 44.0 MHz
    * - Smallest step between codes
      - at least 0 MHz
-     - 22.5 MHz
+     - 21.9 MHz
      - 13.2 MHz
-     - 28.9 MHz
+     - 29.1 MHz
    * - Output power across the band
      - -24 to -14.3 dBm
      - -18.80 to -18.67 dBm
@@ -220,8 +220,8 @@ that the row is not judged at that corner.
      - 92.1 uA
 
 The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
-corner's process. In ten mismatch samples at tt, nine lsb runs gave largest steps of 35.4 to
-36.8 MHz and smallest steps of 19.8 to 23.2 MHz, and sample 10 gave no figure (section 6). At
+corner's process. In ten mismatch samples at tt, the lsb runs gave largest steps of 35.5 to
+36.7 MHz and smallest steps of 19.9 to 23.0 MHz. At
 the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff, -40 C, 1.26 V and
 -21.83 to -21.70 dBm at ss, 105 C, 1.14 V.
 
@@ -254,9 +254,6 @@ extracted over the three corners, within 2% of its schematic, and the D5 units g
 The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
-- lsb_step_mismatch and lsb_monotonic_mismatch in sample 10: the window missed the 1 MHz
-  halves check at code 57 by 1.07 MHz. Read without the check, that sample's steps are 22.7 to
-  35.3 MHz (``doc/failures/bench-lsb-halves-residual.rst``).
 - The model, its agreement row and the phase-noise estimate are not built.
 - Standby current is 69.7 to 92.1 uA against the 60 uA design budget, because the DAC and the
   floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).

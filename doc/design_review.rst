@@ -224,8 +224,8 @@ findings with the fix as built and the test or run that covers each.
      - Eight floor units in the core and a floor of 16 reference units in the bias generator
        lift the bias current at code 0, and composite ISUM mirrors keep the copy ratio from
        following supply and temperature. The largest step in the CI run named in the README is
-       36.1 MHz at tt, 29.8 MHz at ss_cold and 43.9 MHz at ff_hot, and 35.4 to 36.8 MHz in
-       nine samples, with sample 10 not measured (35.3 MHz read without the halves check).
+       36.0 MHz at tt, 29.8 MHz at ss_cold and 44.0 MHz at ff_hot, and 35.5 to 36.7 MHz in
+       the ten samples.
      - Bench lsb at every corner and in ten samples (rows lsb_step, lsb_monotonic and both
        mismatch rows).
    * - S5

@@ -42,10 +42,10 @@ The table gives each row of the specification with its worst figure.
 | band_low | at most 3.75 GHz | 3.692 GHz | ss, 105 C, 1.26 V, code 50 | met |
 | band_high | at least 4.25 GHz | 5.102 GHz | ss, 105 C, 1.14 V, code 50 | met, above the bypass threshold |
 | trim_centre | 3.975 to 4.025 GHz | 4.006 GHz (code 27) | tt | met |
-| lsb_step | at most 60 MHz | 43.9 MHz | ff_hot | met |
+| lsb_step | at most 60 MHz | 44.0 MHz | ff_hot | met |
 | lsb_monotonic | at least 0 MHz | 13.2 MHz | ss_cold | met |
-| lsb_step_mismatch | at most 60 MHz | | | not measured in sample 10; 35.4 to 36.8 MHz in the other nine |
-| lsb_monotonic_mismatch | at least 0 MHz | | | not measured in sample 10; 19.8 to 23.2 MHz in the other nine |
+| lsb_step_mismatch | at most 60 MHz | 36.7 MHz | tt, sample 1 | met |
+| lsb_monotonic_mismatch | at least 0 MHz | 19.9 MHz | tt, sample 5 | met |
 | pout_min | at least -24 dBm | -21.12 dBm | ss_cold | met |
 | pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met |
 | h2_rejection | at least 8 dB | 22.3 dB | ss_cold | met |
@@ -63,7 +63,7 @@ The table gives each row of the specification with its worst figure.
 
 The core cell is 43.69 by 48.08 um (2100.6 um2) and carries 370 fF of extracted wiring. Its own rows give a ring frequency of 3.81 to 4.49 GHz with 270 uA in the header and a D5 to reference ratio of 1.597 to 1.608, against 1.6 for 32 over 20 units.
 
-The lsb run of sample 10 gave no figure, because the 1 MHz halves check of its window failed at code 57 by 1.07 MHz. Its steps read from the same files without the check are 22.7 to 35.3 MHz, and both mismatch rows stand in `signoff/pending`. The band is covered at every corner, but at 105 C and 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (3.90 to 4.02 GHz at V_CTL 0.9 V).
+Each lsb run starts every code from its own operating point with the rail, RING and the driver's coupling plate and input gate near their settled values, and reads a window from 6 ns in 10 ns a code. Every code's window held the 1 MHz halves check at every corner and in all ten samples. The band is covered at every corner, but at 105 C and 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (3.90 to 4.02 GHz at V_CTL 0.9 V).
 
 The spec check of the macro's sign-off run took 62 minutes (3730 s) on 8 cores, and the whole `.ci/run` took 66 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The table below gives each bench's time, the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run. Most of it is in the lsb runs, 13 of them at 64 codes each.
 
