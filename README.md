@@ -30,7 +30,7 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23 at commit 08c80da, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF OPEN`, because everything that failed is on the pending list, and the core's run ended `SIGNOFF PASS`. The planted circuit fault (bypass comparator inputs swapped) was caught. No model exists yet, so model_agreement and phase_noise are not built. The commit after that run changed only documents, the two plots (drawn from that run's logs) and the reasons of pending lines without a colon, which the sign-off does not judge.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23 at commit 8e40ff4, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. In that run the range bench's run at ff_hot passed its 10-minute time-out, so range_low and range_high gave no value at ff_hot, the planted circuit fault (bypass comparator inputs swapped) had nothing to catch, and the macro's run ended `SIGNOFF FAIL`. The core's run ended `SIGNOFF PASS`. The figures of range at ff_hot come from the next clean-clone run, at commit 8a20382 with the time-out raised to 30 minutes, whose range runs had ended (9.0 minutes at ff_hot) when this page was written, while the rest of that run was still going. No model exists yet, so model_agreement and phase_noise are not built.
 
 The table gives each row of the specification with its worst figure.
 
@@ -65,7 +65,7 @@ The core cell is 43.69 by 48.08 um (2100.6 um2) and carries 370 fF of extracted 
 
 Each lsb run starts every code from its own operating point with the rail, RING and the driver's coupling plate and input gate near their settled values, and reads a window from 6 ns in 10 ns a code. Every code's window held the 1 MHz halves check at every corner and in all ten samples. The band is covered at every corner, but at 105 C and 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (3.90 to 4.02 GHz at V_CTL 0.9 V).
 
-The spec check of the macro's sign-off run took 62 minutes (3730 s) on 8 cores, and the whole `.ci/run` took 66 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The table below gives each bench's time, the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run. Most of it is in the lsb runs, 13 of them at 64 codes each.
+The spec check of the macro's sign-off run at 8e40ff4 took 77 minutes (4596 s) on 8 cores, including the range run's 10 minutes at its time-out, and the whole `.ci/run` took 85 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The table below gives each bench's time from the earlier clean-clone run at 08c80da, before the lsb runs were cut from 11 ns to 10 ns a code, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run. Most of it is in the lsb runs, 13 of them at 64 codes each.
 
 | Bench | CPU minutes | ngspice runs | Longest corner |
 |---|---|---|---|
@@ -78,7 +78,7 @@ The spec check of the macro's sign-off run took 62 minutes (3730 s) on 8 cores, 
 | osc | 0.5 | 1 | 0.5 min |
 | standby | 0.2 | 3 | 0.1 min |
 
-An lsb run takes 17 to 23 minutes against the 4-minute aim of the plan. Loosening ngspice's reltol from 1e-4 to 1e-3 ran one code 2.6 times faster in a lab run at ff_hot, but moved code 31 by 22 MHz, so the benches keep 1e-4.
+An lsb run took 17 to 23 minutes there against the 4-minute aim of the plan. With 10 ns a code, the lsb runs at ss_cold and ff_hot took 12 and 20 minutes in a `signoff sim` run of those two corners alone. Loosening ngspice's reltol from 1e-4 to 1e-3 ran one code 2.6 times faster in a lab run at ff_hot, but moved code 31 by 22 MHz, so the benches keep 1e-4.
 
 ## Running it
 
