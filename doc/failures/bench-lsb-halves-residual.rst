@@ -19,4 +19,4 @@ The driver's coupling plate settles with a time constant of about 3.5 ns and its
 The ring's first nanosecond also pulls the rail down by about 1 mV, which kicks the header gate through its gate-drain capacitance. That node then settles through the 2 kohm series resistor with a time constant of 2 to 3 ns, so at ff_hot the frequency still rose by 1.7 MHz across a window from 5 to 9 ns with every other node started at its settled value. Started at its settled value, the header gate is kicked just the same.
 
 The fix moves EN's ramp after the end of the lsb run, starts RING at its mean with the next stage's node at VSS to kick the ring off, and starts the plate and the gate at the previous code's means, as the rail already was. The window starts at 6 ns, where the header gate's tail has fallen under the check, in a run of 10 ns a code, one nanosecond a code shorter than before.
-Read from 6 ns, an lsb run at ss_cold and ff_hot (signoff sim, on the extracted core) kept its halves within 0.11 MHz at ss_cold and 0.51 MHz at ff_hot, and gave steps of 13.2 to 29.8 MHz and 29.1 to 44.0 MHz, within 0.3 MHz of the clean-clone run's. Those two runs took 12 and 20 minutes.
+Read from 6 ns, an lsb run at ss_cold and ff_hot (signoff sim, on the extracted core) kept its halves within 0.11 MHz at ss_cold and 0.51 MHz at ff_hot, and gave steps of 13.2 to 29.8 MHz and 29.1 to 44.0 MHz, within 0.3 MHz of the clean-clone run at 08c80da. Those two runs took 12 and 20 minutes.
