@@ -19,8 +19,11 @@ LPKGVDD  VDD_PKG    VDD        1n
 RPKGVSS  0          VSS_PKG    0.5
 LPKGVSS  VSS_PKG    VSS        1n
 
-* tuning voltage
-VCTLSRC  VCTL_BOARD 0          {vctl}
+* tuning voltage, a ramp of ramp_rise over ramp_time from ramp_start
+* Keep ramp_start at 1 s unless a run ramps V_CTL. The source is then DC at
+* vctl, and its breakpoints lie far beyond any run's stop and window.
+.param ramp_start=1 ramp_time=1 ramp_rise=0
+VCTLSRC  VCTL_BOARD 0          pwl(0 {vctl} {ramp_start} {vctl} {ramp_start+ramp_time} {vctl+ramp_rise})
 RCTL     VCTL_BOARD VCTL       10k
 CCTL     VCTL       0          1p
 

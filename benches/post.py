@@ -15,6 +15,7 @@ from figring import measure  # noqa: E402
 from figring.bench import figure, main  # noqa: E402
 
 SETTLE         = 10e-9
+FAST_START     = 38e-9
 LSB_SETTLE     = 6e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10
@@ -44,11 +45,12 @@ def osc():
 
 def range_():
     time, ring = measure.read_wrdata(folder() / "range_low.txt")
-    low = measure.rail_window(time, ring, SLOW_START, time[-1], least_cycles=SLOW_CYCLES)
+    slow_stop = time[-1]
+    low = measure.rail_window(time, ring, SLOW_START, slow_stop, least_cycles=SLOW_CYCLES)
     time, ring, isum = measure.read_wrdata(folder() / "range_high.txt", columns=4)
-    high = measure.rail_window(time, ring, SETTLE, time[-1])
-    print(f"slow window {low.cycles} cycles, fast window {high.cycles} cycles")
-    figure("v_isum_code63_v", isum[time >= SETTLE].mean())
+    high = measure.rail_window(time, ring, FAST_START, time[-1])
+    print(f"slow window {low.cycles} cycles in a run of {slow_stop * 1e9:.0f} ns, fast window {high.cycles} cycles")
+    figure("v_isum_code63_v", isum[time >= FAST_START].mean())
     figure("f_lowest_ghz", low.ghz)
     figure("f_highest_ghz", high.ghz)
 

@@ -75,48 +75,64 @@ XMMIRROR    MIRX  ISUM  VSS   VSS  sg13_lv_nmos  w=20u  l=0.3u  ng=4    $ 1:1, 4
 XMDIODEP    VBPD  VBPD  VDD   VDD  sg13_lv_pmos  w=20u  l=0.3u  ng=4    $ four header fingers, ratio 6 for speed
 
 * series resistor to the header gate
-* It lets the bypass pull the header gate to VSS without the diode carrying
-* milliamperes. Keep it near 2 kohm, because with the header's gate and its
-* Miller part it sets the slowest time constant of the macro (5 kohm gave
-* 4 ns). The bypass then draws about 0.3 mA, at the top of V_CTL only.
+* It lets the top-end pull lower the header gate below the diode without
+* the diode carrying milliamperes. Keep it near 2 kohm, because with the
+* header's gate and its Miller part it sets the slowest time constant of
+* the macro (5 kohm gave 4 ns).
 XRSERIES   VBPD  VBP  VSS  rppd  w=2u    l=15u   $ about 2 kohm
 
 XMVBPOFF   VBP   EN   VDD  VDD  sg13_lv_pmos  w=1u  l=0.13u  ng=1   $ header off while disabled
 
 * ------------------------------------------------------------------------------
-* Bypass at the top of the V_CTL range
+* Top-end pull
 * ------------------------------------------------------------------------------
 
-* The header alone cannot pass the current for 5.1 GHz at ss_cold. Above
-* five sixths of VDD on V_CTL, a comparator pulls the header gate to VSS.
-* The threshold is a resistor ratio, so it does not move with process.
+* The header alone cannot pass the current for 5.1 GHz at ss_cold, so near
+* the top of V_CTL a sink on VBP draws current through the series resistor
+* and opens the header further. A pair compares V_CTL with a knee, so the
+* sink turns on progressively and never as a switch. The knee follows a
+* replica of the header gate and the supply, and the pair's tail follows
+* ISUM less a resistor's current, so the slow corners, whose trim code is
+* high, get the strongest pull and the fast ones the weakest.
 
-* threshold divider
-XRTOP      VDD    VREF   VSS  rhigh  w=0.5u  l=22u   $ one of six equal segments
-XRBOT1     VREF   VREFA  VSS  rhigh  w=0.5u  l=22u
-XRBOT2     VREFA  VREFB  VSS  rhigh  w=0.5u  l=22u
-XRBOT3     VREFB  VREFC  VSS  rhigh  w=0.5u  l=22u
-XRBOT4     VREFC  VREFD  VSS  rhigh  w=0.5u  l=22u
-XRBOT5     VREFD  VREFE  VSS  rhigh  w=0.5u  l=22u
-XMDIVOFF   VREFE  EN     VSS  VSS  sg13_lv_nmos  w=1u  l=0.13u  ng=1   $ no divider current while disabled
+* replica of the header gate
+XMREPTOP    VREPL  ISUM   REPX   VSS  sg13_lv_nmos  w=20u  l=0.3u   ng=4    $ a quarter of the VBPD stack
+XMREP       REPX   ISUM   VSS    VSS  sg13_lv_nmos  w=5u   l=0.3u   ng=1
+XMREPD      VREPL  VREPL  VDD    VDD  sg13_lv_pmos  w=5u   l=0.3u   ng=1    $ one VBPD finger, same density
 
-* comparator, tail from ISUM
-XMTAIL     TAIL   ISUM   VSS   VSS  sg13_lv_nmos  w=1u  l=0.3u  ng=1   $ ISUM over 13 to 22
-XMPAIRA    OUTA   VCTL   TAIL  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1
-XMPAIRB    OUTB   VREF   TAIL  VSS  sg13_lv_nmos  w=2u  l=0.5u  ng=1
-XMLOADA    OUTA   OUTA   VDD   VDD  sg13_lv_pmos  w=1u  l=0.5u  ng=1
-XMLOADB    OUTB   OUTA   VDD   VDD  sg13_lv_pmos  w=1u  l=0.5u  ng=1
+* knee, six sevenths of the way from the replica to VDD
+XRKNEETOP   VDD    KNEE   VSS  rhigh  w=0.5u  l=15u                       $ seven segments of 49 kohm
+XRKNEE1     KNEE   KNEE1  VSS  rhigh  w=0.5u  l=15u
+XRKNEE2     KNEE1  KNEE2  VSS  rhigh  w=0.5u  l=15u
+XRKNEE3     KNEE2  KNEE3  VSS  rhigh  w=0.5u  l=15u
+XRKNEE4     KNEE3  KNEE4  VSS  rhigh  w=0.5u  l=15u
+XRKNEE5     KNEE4  KNEE5  VSS  rhigh  w=0.5u  l=15u
+XRKNEE6     KNEE5  VREPL  VSS  rhigh  w=0.5u  l=15u
 
-* level stage
-* OUTB never falls below the tail node, so a PMOS and a current sink restore
-* a full swing before the inverter.
-XMLEVELP   LEVEL  OUTB   VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XMLEVELN   LEVEL  ISUM   VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.3u   ng=1   $ ISUM over 18 to 33
-XMLEVELOFF LEVEL  EN     VDD   VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
+* tail
+* The resistor from VDD supplies part of the ISUM copy, so the pair takes
+* only the rest. It holds TAIL near its running level when the copy is the
+* smaller. A current source there let TAIL rise to VDD, and its return took
+* 100 ns after enable at tt.
+XMTAILTOP   TAIL   ISUM   TAILX  VSS  sg13_lv_nmos  w=8u   l=0.3u   ng=2    $ a tenth of the ISUM stack
+XMTAIL      TAILX  ISUM   VSS    VSS  sg13_lv_nmos  w=2u   l=0.3u   ng=1
+XROFF       VDD    TAIL   VSS  rhigh  w=0.5u  l=40u                       $ 130 kohm
 
-XMBYPASSP  BYPASS LEVEL  VDD   VDD  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-XMBYPASSN  BYPASS LEVEL  VSS   VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+* pair
+XRDEGA      SRCA   TAIL   VSS  rhigh  w=0.5u  l=2u                        $ 7 kohm, softens the knee
+XRDEGB      SRCB   TAIL   VSS  rhigh  w=0.5u  l=2u
+XMPAIRA     OUTA   VCTL   SRCA   VSS  sg13_lv_nmos  w=4u   l=0.5u   ng=1
+XMPAIRB     VDD    KNEE   SRCB   VSS  sg13_lv_nmos  w=4u   l=0.5u   ng=1
 
-XMBYPASS   VBP    BYPASS VSS   VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ pulls the header gate to VSS
+* output mirror, 2 then 60
+* The pull device is kept narrow, because a wide one leaks microamperes at
+* ff and 105 C with its gate at VSS, which lowers VBP at the bottom of V_CTL.
+* The bleeder holds its gate at VSS there, because the leakage of the copy
+* alone left that node settling for microseconds.
+XMLOADA     OUTA   OUTA   VDD    VDD  sg13_lv_pmos  w=4u   l=0.3u   ng=1    $ wide, OUTA stays above the tail at 1.1 V
+XMLOADC     PCOPY  OUTA   VDD    VDD  sg13_lv_pmos  w=8u   l=0.3u   ng=2
+XMPULLD     PCOPY  PCOPY  VSS    VSS  sg13_lv_nmos  w=0.5u l=0.5u   ng=1
+XRBLEED     PCOPY  VSS    VSS  rhigh  w=0.5u  l=125u                      $ 410 kohm
+XMPULL      VBP    PCOPY  VSS    VSS  sg13_lv_nmos  w=30u  l=0.5u   ng=15
 
 .ends figring_bias

@@ -17,6 +17,7 @@ MACRO        = spice.ROOT / "benches" / "macro.spice"
 SETTLE       = 14e-9
 STOP         = 20e-9
 STEP         = "2p"
+RING_START   = 0.45      # V, near the ring's running mean
 TRIM_TEMP    = 25.0
 TRIM_VDD     = 1.2
 
@@ -60,25 +61,24 @@ class Macro:
             text = re.sub(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
         return text
 
-    def run(self, settings, temp=None, vdd=None, stop=STOP, name="case"):
-        """One ngspice process; each setting starts from its own operating point."""
-        self.count += 1
-        label = f"{name}{self.count}"
-        cases = []
-        for index, setting in enumerate(settings):
-            cases += [f"alterparam code = {setting.code}", f"alterparam vctl = {setting.vctl}", "reset", "run",
-                      f"wrdata {label}_{index}.txt v(xdut.ring) v(out) i(vsupply) v(vdd_board)", "destroy all"]
+    def _simulate(self, label, body, temp, vdd, stop, step, saved):
+        """Run one deck of this macro's bench in its folder, and check the temperature it ran at.
+
+        RING starts near its running mean and the next stage's node at VSS, so that the driver's
+        input capacitor starts near its running charge. Started from VSS, a 7.6 GHz ring at ff,
+        -40 C, 1.14 V still drifted 1 MHz between the halves of its window at 14 to 20 ns.
+        """
         deck = "\n".join([
             f"* figring {label}",
             self.header_at(temp, vdd),
             f'.include "{self.netlist}"',
             f'.include "{MACRO}"',
             ".param held=0",
-            ".ic v(xdut.ring)=0",
-            f".tran {STEP} {stop}",
-            ".save v(xdut.ring) v(out) i(vsupply) v(vdd_board)",
+            f".ic v(xdut.ring)={RING_START} v(xdut.xcore.node2)=0",
+            f".tran {step} {stop:.6g}",
+            f".save {saved}",
             ".control",
-            *cases,
+            *body,
             ".endc",
         ])
         text = spice.run(deck, self.folder, label, minutes=30)
@@ -86,21 +86,39 @@ class Macro:
         wanted = self.temp if temp is None else temp
         if used != [wanted]:
             raise BenchError(f"{label} ran at {used} C, not {wanted} C")
+
+    def _check_supply(self, label, board, vdd):
+        level = self.vdd if vdd is None else vdd
+        if abs(board.mean() - level) > 1e-3:
+            raise BenchError(f"{label} ran at {board.mean():.4f} V, not {level} V")
+
+    def run(self, settings, temp=None, vdd=None, stop=STOP, name="case", step=STEP):
+        """One ngspice process; each setting starts from its own operating point.
+
+        The 2 ps step reads a tt ring 0.04% low. A 5 ps step halves the run and reads it 0.23% low, so it
+        serves only runs that locate a setting, never a run whose frequency is a figure.
+        """
+        self.count += 1
+        label = f"{name}{self.count}"
+        saved = "v(xdut.ring) v(out) i(vsupply) v(vdd_board)"
+        cases = []
+        for index, setting in enumerate(settings):
+            cases += [f"alterparam code = {setting.code}", f"alterparam vctl = {setting.vctl}", "reset", "run",
+                      f"wrdata {label}_{index}.txt {saved}", "destroy all"]
+        self._simulate(label, cases, temp, vdd, stop, step, saved)
         runs = []
         for index, setting in enumerate(settings):
             time, ring, out, supply, board = measure.read_wrdata(self.folder / f"{label}_{index}.txt", columns=8)
-            level = self.vdd if vdd is None else vdd
-            if abs(board.mean() - level) > 1e-3:
-                raise BenchError(f"{label} ran at {board.mean():.4f} V, not {level} V")
+            self._check_supply(label, board, vdd)
             runs.append(Run(setting, time, ring, out, supply, board))
         return runs
 
-    def frequencies(self, codes, vctl, temp=None, vdd=None, name="freq"):
+    def frequencies(self, codes, vctl, temp=None, vdd=None, name="freq", step=STEP):
         """{code: GHz} at one V_CTL, each from a checked window."""
-        runs = self.run([Setting(code, vctl) for code in codes], temp, vdd, name=name)
+        runs = self.run([Setting(code, vctl) for code in codes], temp, vdd, name=name, step=step)
         return {one.setting.code: window(one).ghz for one in runs}
 
-    def trim(self, temp=None, vdd=None, target=trim.TARGET_GHZ):
+    def trim(self, temp=None, vdd=None, target=trim.TARGET_GHZ, step=STEP):
         """Production search at V_CTL 0.8 V; returns a trim.Result, which unpacks as (code, {code: GHz}).
 
         Its flag is trim.BELOW or trim.ABOVE where the target lies beyond code 0 or 63,
@@ -109,10 +127,10 @@ class Macro:
         seen = {}
 
         def measure_codes(codes):
-            seen.update(self.frequencies(codes, 0.8, temp, vdd, "trim"))
+            seen.update(self.frequencies(codes, 0.8, temp, vdd, "trim", step))
             return {one: seen[one] for one in codes}
 
-        where = f"trim at {self.temp if temp is None else temp} C, {self.vdd if vdd is None else vdd} V: "
+        where = f"trim at {self.temp if temp is None else temp} C, {self.vdd if vdd is None else vdd} V, step {step}: "
         try:
             result = trim.search(measure_codes, target)
         finally:
@@ -123,6 +141,42 @@ class Macro:
         elif result.flag == trim.ABOVE:
             say(f"trim outside span: target above code 63, {target} GHz against {result.measured[63]:.4f} GHz")
         return result
+
+    def ramp(self, code, temp=None, vdd=None, low=0.5, high=1.1, name="ramp", step="5p"):
+        """One ngspice process from the operating point at V_CTL low through a slow ramp to high.
+
+        Returns (time, ring, vctl) from the start of the ramp, where vctl is the pin behind the
+        bench's 10 kohm and 1 pF. The 5 ps step reads the ring 0.23% low, which moves a gain by 0.23% only.
+        """
+        # The ring's frequency follows a step at the pin with a first moment of 3.9 to 5.1 ns, the
+        # longest at V_CTL 0.5 V at ss, 105 C, 1.14 V. At 2.5 mV/ns that smooths a 1 GHz step to
+        # 62 GHz/V there, between points 10 mV apart that each average 5 mV, against the 50 GHz/V
+        # that it must still show. A 3 mV/ns ramp would leave 54 GHz/V and 4 mV/ns 43 GHz/V.
+        # The pin's ramp gathers speed over its first RC and the lag grows with it, so the gains of
+        # the first 20 mV read 15 to 50% low (1.2 GHz/V at 0.505 V at tt, where the lag's growth
+        # puts the curve's own gain near 2.3 GHz/V).
+        rate   = 2.5e6        # V/s at the board and, after 3 RC, at the pin
+        hold   = 20e-9        # s at low, the ring then within 1 MHz of its final frequency
+        length = (high - low) / rate
+        tail   = 35e-9        # s after the board's ramp, 3.5 RC, the pin then within 0.8 mV of high
+        reach  = 2e-3         # V, the pin's mean over its last ns below high at most
+        self.count += 1
+        label = f"{name}{self.count}"
+        saved = "v(xdut.ring) v(vctl) v(vdd_board)"
+        body = [f"alterparam code = {code}", f"alterparam vctl = {low}", f"alterparam ramp_start = {hold:.6g}",
+                f"alterparam ramp_time = {length:.6g}", f"alterparam ramp_rise = {high - low:.6g}", "reset", "run",
+                f"wrdata {label}.txt {saved}"]
+        self._simulate(label, body, temp, vdd, hold + length + tail, step, saved)
+        time, ring, vctl, board = measure.read_wrdata(self.folder / f"{label}.txt", columns=6)
+        self._check_supply(label, board, vdd)
+
+        # The ring couples a ripple of about 1 mV into the pin, so its end is a mean.
+        end = vctl[time >= time[-1] - 1e-9].mean()
+        if abs(vctl[0] - low) > 1e-4 or end < high - reach:
+            raise BenchError(f"{label}: the pin ran from {vctl[0]:.4f} to {end:.4f} V, not {low} to {high} V "
+                             f"within {reach * 1e3:g} mV")
+        inside = time >= hold
+        return time[inside], ring[inside], vctl[inside]
 
 
 def window(run, start=SETTLE, stop=None):

@@ -108,7 +108,7 @@ def test_osc_garbled_file_fails(post, tmp_path):
 def test_range_slow_and_fast(post, tmp_path, capsys):
     time, ring = waveform(lambda t: np.full_like(t, 0.25e9), 150e-9, step=10e-12)
     write(tmp_path / "range_low.txt", time, ring)
-    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 12e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
     write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
     post["range_"]()
     found = figures(capsys.readouterr().out)
@@ -120,9 +120,44 @@ def test_range_slow_and_fast(post, tmp_path, capsys):
 def test_range_too_slow_for_ten_cycles_fails(post, tmp_path):
     time, ring = waveform(lambda t: np.full_like(t, 0.05e9), 150e-9, step=10e-12)
     write(tmp_path / "range_low.txt", time, ring)
-    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 12e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
     write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
     with pytest.raises(measure.MeasureError, match="fewer than 10"):
+        post["range_"]()
+
+
+def fast_point(folder):
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
+    write(folder / "range_high.txt", time, ring, np.full_like(time, 0.45))
+
+
+def test_range_short_slow_run(post, tmp_path, capsys):
+    # The deck's short run of 40 ns, whose window from 30 ns holds 13 cycles at 1.45 GHz.
+    time, ring = waveform(lambda t: np.full_like(t, 1.45e9), 40e-9, step=5e-12)
+    write(tmp_path / "range_low.txt", time, ring)
+    fast_point(tmp_path)
+    post["range_"]()
+    text = capsys.readouterr().out
+    assert "slow window 13 cycles in a run of 40 ns" in text
+    assert figures(text)["f_lowest_ghz"] == pytest.approx(1.45, abs=1e-4)
+
+
+@pytest.mark.parametrize("ghz, stop, cycles", [(1.0, 40e-9, 9), (0.067, 40e-9, 0), (0.067, 150e-9, 7)])
+def test_range_slow_ring_below_ten_cycles_fails(post, tmp_path, ghz, stop, cycles):
+    # 9 cycles in a short run, and a 67 MHz ring in either run, must not pass as a fast ring.
+    time, ring = waveform(lambda t: np.full_like(t, ghz * 1e9), stop, step=5e-12)
+    write(tmp_path / "range_low.txt", time, ring)
+    fast_point(tmp_path)
+    with pytest.raises(measure.MeasureError, match=f"^{cycles} cycles in .* fewer than 10"):
+        post["range_"]()
+
+
+def test_range_ring_that_stops_fails(post, tmp_path):
+    # Runs at 2 GHz and stops at 25 ns, before the slow window.
+    time, ring = waveform(lambda t: np.where(t < 25.1e-9, 2e9, 0.0), 150e-9, step=5e-12)
+    write(tmp_path / "range_low.txt", time, ring)
+    fast_point(tmp_path)
+    with pytest.raises(measure.MeasureError, match="0 cycles"):
         post["range_"]()
 
 
@@ -138,3 +173,14 @@ def test_startup_settle(post, tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["settle_ns"] == pytest.approx(10 * math.log(30), abs=1.0)
     assert found["final_ghz"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_range_fast_point_read_after_its_slow_settling(post, tmp_path, capsys):
+    # 8.6 GHz less 40 MHz decaying with 10 ns: 14 MHz off at 10 ns, 0.9 MHz at 38 ns.
+    time, ring = waveform(lambda t: np.full_like(t, 1.45e9), 40e-9, step=5e-12)
+    write(tmp_path / "range_low.txt", time, ring)
+    time, ring = waveform(lambda t: 8.6e9 - 40e6 * np.exp(-t / 10e-9), 50e-9)
+    write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
+    post["range_"]()
+    found = figures(capsys.readouterr().out)
+    assert found["f_highest_ghz"] == pytest.approx(8.6, abs=1.5e-3)

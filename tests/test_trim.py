@@ -197,12 +197,19 @@ def test_command_line_prints_the_flag(tmp_path, capsys):
 def test_bench_trim_prints_and_returns_the_flag(capsys):
     macro = bench.Macro.__new__(bench.Macro)
     macro.temp, macro.vdd = 25.0, 1.2
-    macro.frequencies = lambda codes, vctl, temp, vdd, name: {code: 2.0 + 0.02 * code for code in codes}
-    result = macro.trim(temp=25.0, vdd=1.2)
+    steps = []
+
+    def frequencies(codes, vctl, temp, vdd, name, step):
+        steps.append(step)
+        return {code: 2.0 + 0.02 * code for code in codes}
+
+    macro.frequencies = frequencies
+    result = macro.trim(temp=25.0, vdd=1.2, step="5p")
     code, measured = result
     assert (code, result.flag, result.outside_span) == (63, trim.ABOVE, 1)
     assert measured[63] == pytest.approx(3.26)
     assert "trim outside span: target above code 63" in capsys.readouterr().out
+    assert steps and set(steps) == {"5p"}
 
 
 # Tables in other units
