@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from figring import bench, measure  # noqa: E402
 
-SWEEP_VCTL      = (0.5, 0.7, 0.9, 1.1)
+SWEEP_VCTL      = (0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 1.0, 1.05, 1.1)
 SWEEP_STEP      = "5p"
 BAND_GHZ        = (3.75, 4.0, 4.25)
 PERIODS         = 24
@@ -29,15 +29,16 @@ LOWEST_VCTL     = 0.5
 HIGHEST_VCTL    = 1.1
 
 # The first power run carries the 5 ps sweep's offset of about 0.2% and the
-# chord's error, the second removes both along the sweep's slope, and a third
-# follows the secant where that is not enough. On measured tuning curves scaled
-# by -5 to +6%, only targets within 2 mV of a step's edge needed a fourth run,
-# so the fourth is spare, and a target still off after it lies in a step.
-RUNS_PER_TARGET = 4
+# chord's error, the second removes both along the sweep's slope, and later
+# ones follow the secant. The sweep is 50 mV apart above 0.8 V, where the
+# top-end pull bends the curve, because a sweep 0.2 V apart at ss_cold seeded
+# 4.25 GHz at 4.97 GHz and three runs left it at 4.02 GHz.
+RUNS_PER_TARGET = 6
 
 # A bracketing segment steeper than twice each of its neighbours holds a step.
-# Below the comparator, neighbouring 0.2 V segments differ by at most 1.2
-# times, and the comparator's step makes its segment 2.7 to 13 times steeper.
+# In sweeps 0.2 V apart of an earlier bias generator, neighbouring segments
+# below its comparator differed by at most 1.2 times, and the comparator's
+# step made its segment 2.7 to 13 times steeper.
 STEP_RATIO      = 2.0
 
 # A 5 ps sweep reads about 0.2% low, so a target up to 1% beyond the sweep's

@@ -76,10 +76,13 @@ ISUM, a wide NMOS diode where I_DAC and a floor of 16 units from the reference j
 mirror from ISUM feeds the VBP diode, a sixth of the header, which reaches the header's gate
 through 2 kohm. Both sides of that mirror are composite devices, a wide top NMOS over the
 bottom one on a common gate, so that the copy does not follow VBPD's drain voltage with
-supply and temperature. Above five sixths of VDD on
-V_CTL, a comparator (a resistor divider, an NMOS pair and a level stage) pulls the header
-gate to VSS, so that the header passes the current for the top of the range at the slow
-corner.
+supply and temperature. Near the top of V_CTL a top-end pull sinks current from the header
+gate through the 2 kohm resistor, so that the header passes the current for the top of the
+range at the slow corner. An NMOS pair compares V_CTL with a knee six sevenths of the way
+from a replica of the header gate to VDD, and its output reaches a sink on VBP through a
+mirror of gain 120. Its tail is a tenth of ISUM less a resistor's current, so it pulls hardest
+where the trim code and the header's gate drive are highest. The pull turns on progressively,
+with no switch in the path.
 
 The core holds the header (24 fingers of 5 um by 0.3 um), the rail capacitor, the three
 inverters (their PMOS in an n-well tied to the rail), the two hold devices and the DAC's unit
@@ -117,9 +120,12 @@ with code, and values that cannot be this macro's frequencies in GHz.
 3.4 Tuning
 ~~~~~~~~~~
 
-Below the comparator's threshold the frequency follows I_CTL, which rises 1.46 times from
-V_CTL 0.8 to 1.0 V at tt in a DC lab deck of the bias generator. Above the threshold the frequency rises steeply to the top of
-the range. An FM modulation should stay below the threshold, which is five sixths of VDD.
+Up to about 0.9 V the frequency follows I_CTL, which rises 1.46 times from V_CTL 0.8 to
+1.0 V at tt in a DC lab deck of the bias generator. Above that the top-end pull adds its share
+and the curve steepens towards the top of the range without a step. Its local gain inside
+3.6 to 4.4 GHz still exceeds the 10 GHz/V that FM modulation asks for at the 1.14 V band
+points, so a modulation should keep to the lower part of V_CTL there (section 4 gives the
+band bench's figures).
 
 4. Characteristics
 ------------------
