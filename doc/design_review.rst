@@ -194,9 +194,9 @@ findings with the fix as built and the test or run that covers each.
        -40 C).
      - high
      - The header is 120 um wide (24 fingers of 5 um, L 0.3 um) and drops about 20 mV at
-       the plain ring's current with its gate at VSS. A comparator in the bias generator
-       pulls the header gate to VSS once V_CTL passes five sixths of VDD, a threshold set
-       by a resistor ratio.
+       the plain ring's current with its gate at VSS. A top-end pull in the bias generator
+       sinks current from the header gate near the top of V_CTL (F1 below replaced the
+       first fix, a comparator).
      - Bench range at every corner (row range_high), and once at ss, 105 C, 1.14 V as a
        crossing run.
    * - S2
@@ -258,3 +258,57 @@ findings with the fix as built and the test or run that covers each.
      - medium
      - Closed by the reference-derived drain of S5.
      - The core and bias block deck at every corner and crossing.
+
+4. Third review: the design as built
+------------------------------------
+
+A reviewer read the landed cells, benches and sign-off configuration of the current-fed ring,
+ran short decks of the schematic cells inside the project's pin drives, and read the logs of
+a clean-clone CI run. The table keeps the three findings taken up here with the fix as built
+and the run that covers each. Findings F3 to F5 (reference, drain copies and standby) are not
+taken up yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The bypass comparator leaves a gap in the tuning curve. At ss, 105 C, 1.14 V and
+       code 50 no V_CTL gives 3.97 to 5.10 GHz, and band_high reads the flat top above the
+       trip.
+     - high
+     - The comparator is replaced by a top-end pull: a pair compares V_CTL with a knee and
+       sinks current from the header gate through the series resistor, with no switch in
+       the path (``doc/failures/bias-bypass-gap.rst``). The band bench reads the whole
+       curve from a ramp and bounds its local gain under two rows of the project's own.
+     - Bench band at every band point (rows band_low, band_high, tuning_gain_band,
+       tuning_gain_outside, tuning_monotonic), and ``tests/test_tuning.py`` with a smooth
+       curve, steps inside and above the band, a falling curve and a flat top. The pull
+       still steepens the curve inside the band well beyond 10 GHz/V at the 1.14 V band
+       points (``doc/failures/bias-pull-gain.rst``), and that row is listed.
+   * - F2
+     - The trimmed bench reports power at frequencies it never checked, interpolated across
+       the comparator's gap (3.904 and 3.921 GHz for 4.0 and 4.25 GHz at ss, 105 C, 1.14 V).
+     - medium-high
+     - Each power run is refined by the secant on the power runs' own frequencies, within
+       six runs a target, and must land within 5 MHz of 3.75, 4.0 or 4.25 GHz, or the bench
+       fails naming the target and the nearest frequency found. Every power run's V_CTL and
+       frequency is printed.
+     - Bench trimmed at every corner and both crossings, and ``tests/test_trimmed.py``,
+       where a gapped curve must fail and the case that read across a step is gone.
+   * - F6
+     - CI took 85 minutes on 8 cores against the 80-minute line, two thirds of it in the lsb
+       runs.
+     - medium
+     - The range bench's slow point runs 40 ns and only runs 150 ns when its window holds
+       too few cycles, the trims of the band and pushing benches run at the 5 ps step, and
+       the longest benches are listed first. The lsb runs keep 10 ns a code, because every
+       shorter start left ff_hot's middle codes near or over the 1 MHz halves check in lab
+       runs, and the band bench's ramp adds its own cost.
+     - The clean-clone run's time in the README.
+

@@ -1,6 +1,6 @@
 # figring
 
-figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Above five sixths of VDD on V_CTL, a comparator pulls the header gate to VSS, which carries the slow corner to the top of the range.
+figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Near the top of V_CTL a top-end pull sinks current from the header gate, progressively and with no switch in its path, which carries the slow corner to the top of the range on a continuous tuning curve.
 
 The ring and the DAC's unit array are drawn as one core cell, which passes the kit's DRC and LVS, and every row of the specification runs on its extracted netlist with the other blocks as schematics. Rows still missed are listed in `signoff/pending` with their figures and reasons.
 
