@@ -34,7 +34,7 @@ pending:
 # Main job and design runs
 # ------------------------------------------------------------------------------
 
-osc: layout
+osc: setup layout
 	signoff sim signoff/figring.toml osc --corner $(CORNER)
 
 tables:

@@ -88,17 +88,10 @@ The project needs these tools on the machine:
 - ngspice 45 with the IHP SG13G2 kit's compiled models under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3.11 with the packages in `requirements.txt` (NumPy, pytest, Matplotlib, gdstk), and KLayout's Python module in `$PYTHON_EXE` for the layout picture.
 
-Three commands set up, draw the core and run the main job, the whole macro at typical, which prints its frequency and DC power:
+On a fresh machine two commands do the work. The first is the main job: it installs the Python packages, draws the core and runs the whole macro at typical, which prints its frequency and DC power. The second is the test command: it runs pytest, draws the core, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ```
-make setup
-make layout
 make osc
-```
-
-The test command runs pytest, draws the core, then runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`:
-
-```
 make test
 ```
 
