@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings plots layout layout-plot clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch plots layout layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -44,11 +44,15 @@ blocks:
 	$(PYTHON) -m figring.spice benches/blocks/core_bias.sp --corner $(CORNER)
 	$(PYTHON) -m figring.spice benches/blocks/dac.sp       --corner $(CORNER)
 	$(PYTHON) -m figring.spice benches/blocks/driver.sp    --corner $(CORNER)
+	$(PYTHON) -m figring.spice benches/blocks/detect.sp    --corner $(CORNER)
 
 crossings:
 	for corner in ss_hot ff_cold ff_hot_low ss_cold_high ss_bcs ff_wcs; do \
 	  $(MAKE) --no-print-directory blocks CORNER=$$corner; \
 	done
+
+drain-mismatch:
+	$(PYTHON) benches/drain_mismatch.py --corner ss_cold --set temp=105 vdd=1.26 --draws 30
 
 plots:
 	$(PYTHON) -m figring.plots

@@ -27,9 +27,13 @@ VCTLSRC  VCTL_BOARD 0          pwl(0 {vctl} {ramp_start} {vctl} {ramp_start+ramp
 RCTL     VCTL_BOARD VCTL       10k
 CCTL     VCTL       0          1p
 
-* reference current drawn out of the pin
-IREFSRC  IREF       0          10u
-RREF     IREF       0          1meg
+* reference current drawn out of the pin, through its source resistance
+* A deck opens the pin with iref=0 and rref=1e12, which models an open pin.
+* Keep the resistor, because a pin with only gates on it has no DC path for
+* the operating point.
+.param iref=10u rref=1meg
+IREFSRC  IREF       0          {iref}
+RREF     IREF       0          {rref}
 CREF     IREF       0          0.2p
 
 * trim code, logic high at the supply

@@ -15,7 +15,7 @@ from figring import measure  # noqa: E402
 from figring.bench import figure, main  # noqa: E402
 
 SETTLE         = 10e-9
-FAST_START     = 38e-9
+FAST_START     = 62e-9
 LSB_SETTLE     = 6e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10

@@ -9,9 +9,10 @@
 .ic v(xdut.ring)=0
 .save v(xdut.ring) v(xdut.isum)
 
-* The fast point runs 50 ns and is read from 38 ns, because at ff_hot the
-* top-end pull's mirror gate settles with a time constant near 15 ns and
-* moved the ring 4 MHz between the halves of a window at 10 to 16 ns.
+* The fast point runs 74 ns and is read from 62 ns, because at ff_hot the
+* top-end pull's mirror gate settles with a time constant near 20 ns. The
+* extracted core there moved 2.6 MHz between the halves of a window at 38 to
+* 50 ns, and a lab run of it 0.5 MHz at 62 to 74 ns.
 *
 * The slow point runs 40 ns, and again for 150 ns when its window from 30 ns
 * holds fewer than eleven cycles, because its ring may run far below the band
@@ -37,7 +38,7 @@ destroy all
 alterparam code = 63
 alterparam vctl = 1.1
 reset
-tran 2p 50n
+tran 2p 74n
 wrdata range_high.txt v(xdut.ring) v(xdut.isum)
 .endc
 .end

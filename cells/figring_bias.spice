@@ -17,17 +17,22 @@ XMENABLEN  ENB  EN  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 
 * IAUX enters above the replica diode, which also carries half of I_CTL. The
-* sink below takes that half out again, so the resistor carries IAUX alone
-* and the triode drain sits at IAUX times rppd whatever I_CTL does. IAUX
-* flows whenever IREF does, so the loop never rests at zero current.
+* sink below takes 95% of that half out again, so the resistor carries IAUX
+* and a fortieth of I_CTL, and the triode drain sits near IAUX times rppd.
+* IAUX flows whenever IREF does, so the loop never rests at zero current.
+* The sink pair and both copies are large because their mismatch lands in
+* the resistor's current: the first cut's 2u/0.5u copies and 4u/0.5u sinks
+* gave a triode drain spread of 7.6% (one sigma) at V_CTL 1.1 V in 30 draws
+* at ss, 105 C, 1.26 V, and these give 3.8%. The sink copy is 5% narrower than the replica copy, which keeps
+* the drain's law over V_CTL where the first cut's short sinks put it.
 XRDRAIN1   VRES     VRESA    VSS  rppd  w=0.5u  l=47u   $ 4 x 25 kohm, 0.2 V at 2 uA
 XRDRAIN2   VRESA    VRESB    VSS  rppd  w=0.5u  l=47u
 XRDRAIN3   VRESB    VRESC    VSS  rppd  w=0.5u  l=47u
 XRDRAIN4   VRESC    VSS      VSS  rppd  w=0.5u  l=47u
 
 XMREPLICA  IAUX     IAUX     VRES  VSS  sg13_lv_nmos  w=2u  l=0.3u  ng=1   $ half the cascode at half its current
-XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1   $ saturated at 0.2 V
-XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=4u  l=0.5u  ng=1
+XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=16u l=2u    ng=2   $ saturated at 0.2 V, 32 um2 for matching
+XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=16u l=2u    ng=2
 
 * ------------------------------------------------------------------------------
 * Control current
@@ -42,8 +47,8 @@ XMSWITCH   CONTROL  EN       CASCADE  VSS  sg13_lv_nmos  w=2u    l=0.13u  ng=1  
 XMDIODE    CONTROL  CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ I_CTL
 XMCOPY1    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2   $ ratio 2 into ISUM
 XMCOPY2    ISUM     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=0.5u  ng=2
-XMREPCOPY  IAUX     CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the replica
-XMSINKCOPY SINKGATE CONTROL  VDD  VDD  sg13_lv_pmos  w=2u  l=0.5u  ng=1   $ half into the sink
+XMREPCOPY  IAUX     CONTROL  VDD  VDD  sg13_lv_pmos  w=4u  l=1u    ng=1   $ half into the replica, 4 um2
+XMSINKCOPY SINKGATE CONTROL  VDD  VDD  sg13_lv_pmos  w=3.8u l=1u    ng=1   $ 95% of the replica copy
 XMCONTROLOFF  CONTROL  EN  VDD  VDD  sg13_lv_pmos  w=0.5u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------

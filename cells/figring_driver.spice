@@ -21,22 +21,31 @@ XPIN   gate1  VSS           cparasitic   c=0.6f                   $ bottom plate
 * Inverter chain
 * ------------------------------------------------------------------------------
 
+* standby hold
 * While EN is low, gate1 is pulled to VSS, because the coupling capacitor
 * cuts it off from the held ring and the chain would idle near mid-rail at
-* 20 to 350 uA. Only the bias resistor then draws current, about 17 uA.
-XMHOLD gate1  ENB    VSS VSS sg13_lv_nmos w=0.15u  l=0.13u  ng=1    $ minimum, 0.2 fF on gate1
+* 20 to 350 uA. The header also cuts the first inverter from VDD and stage1
+* is pulled to VSS, so that both ends of the bias resistor sit at VSS. With
+* stage1 left at VDD the resistor sat across the supply, and the driver drew
+* 11 to 31 uA in standby. It now draws 0.1 to 5.7 uA, the decoupling's leakage.
+XMHOLD       gate1   ENB     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1    $ minimum, 0.2 fF on gate1
+XMHOLDSTAGE  stage1  ENB     VSS      VSS  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1    $ minimum, outweighs the header's leakage
 
 * first inverter
-XMN1 stage1 gate1  VSS VSS sg13_lv_nmos w=1.2u   l=0.13u  ng=2    $ P/N 1.5, threshold at VDD/2 within 1%
-XMP1 stage1 gate1  VDD VDD sg13_lv_pmos w=1.8u   l=0.13u  ng=2    $ largest for 5 fF at IN
+* The header's drop slows the rising edge of stage1 at ss and moves the duty
+* cycle up. Keep the header near sixteen times XMP1, because eight times
+* moved the duty cycle 2.6 points at ss, -40 C, 4.25 GHz, and sixteen 1.3.
+XMHEADER     source1 ENB     VDD      VDD  sg13_lv_pmos  w=28.8u  l=0.13u  ng=16   $ 16x XMP1, threshold moves under 2 mV
+XMN1         stage1  gate1   VSS      VSS  sg13_lv_nmos  w=1.2u   l=0.13u  ng=2    $ P/N 1.5, threshold at VDD/2 within 1%
+XMP1         stage1  gate1   source1  VDD  sg13_lv_pmos  w=1.8u   l=0.13u  ng=2    $ largest for 5 fF at IN
 
 * second inverter
-XMN2 stage2 stage1 VSS VSS sg13_lv_nmos w=2.2u   l=0.13u  ng=4    $ P/N as stage 1, so thresholds match
-XMP2 stage2 stage1 VDD VDD sg13_lv_pmos w=3.3u   l=0.13u  ng=4    $ full swing at ss, 105 C, 4.25 GHz
+XMN2         stage2  stage1  VSS      VSS  sg13_lv_nmos  w=2.2u   l=0.13u  ng=4    $ P/N as stage 1, so thresholds match
+XMP2         stage2  stage1  VDD      VDD  sg13_lv_pmos  w=3.3u   l=0.13u  ng=4    $ full swing at ss, 105 C, 4.25 GHz
 
 * output inverter
-XMN3 stage3 stage2 VSS VSS sg13_lv_nmos w=2.6u   l=0.13u  ng=2
-XMP3 stage3 stage2 VDD VDD sg13_lv_pmos w=6.2u   l=0.13u  ng=2    $ 2.4x NMOS, plate settles near VDD/2
+XMN3         stage3  stage2  VSS      VSS  sg13_lv_nmos  w=2.6u   l=0.13u  ng=2
+XMP3         stage3  stage2  VDD      VDD  sg13_lv_pmos  w=6.2u   l=0.13u  ng=2    $ 2.4x NMOS, plate settles near VDD/2
 
 * ------------------------------------------------------------------------------
 * Series resistor and coupling capacitor

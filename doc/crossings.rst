@@ -11,8 +11,8 @@ figring crossing runs
 
 Before the corners count as closed, each block's shortest bench runs once outside CI at the
 crossings of process, temperature, supply and passives that the specification's ranges allow.
-This record gives those runs. Every run was made on 2026-12-23, one ngspice thread a run and at
-most three runs at a time. The runs are records and not sign-off. No ``signoff run`` and no
+This record gives those runs. They were made on 2026-12-23 and 2026-12-24, one ngspice thread
+a run and at most three runs at a time, six in the mismatch run of section 7. The runs are records and not sign-off. No ``signoff run`` and no
 ``.ci/run`` was made for them, and the lsb, startup, trimmed, pushing, osc and standby benches were not
 run at any crossing.
 
@@ -499,10 +499,58 @@ code 7 gave 4.002 GHz at ff_wcs, at 25 C and 1.2 V. Code 63 at ss_bcs gave 4.264
 the plan's 4.15 GHz. Code 0 at ff_wcs gave 3.739 GHz, above the plan's 3.7 GHz, so the trim
 reach of the plan is missed at that crossing by 39 MHz while the trim itself still lands.
 
-7. Misses
+7. Band run in mismatch samples
+-------------------------------
+
+Finding F3 of the third design review asks for the band bench at ss, 105 C, 1.14 and 1.26 V in
+ten mismatch samples. It ran on 2026-12-24 on the cells with the enlarged drain reference copies
+and sinks and the reference detector, with the driver and the top-end pull of commit 8cb1aeb:
+
+.. code-block:: none
+
+   signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 6
+
+The corner ss_mismatch is the ss process with typical passives and the kit's mismatch models.
+Each sample trims at 25 C and 1.2 V and then runs its code at 105 C and the supply of the row.
+The table below gives the spread of the ten samples against the limits of the band rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Trim codes
+     - V_CTL 0.5 V
+     - At most 3.75 GHz
+     - V_CTL 1.1 V
+     - At least 4.25 GHz
+   * - 1.14 V
+     - 45 to 54
+     - 3.440 to 3.536 GHz
+     - met in 10 of 10
+     - 4.708 to 4.916 GHz
+     - met in 10 of 10
+   * - 1.26 V
+     - 45 to 54
+     - 3.653 to 3.773 GHz
+     - met in 6 of 10
+     - 4.542 to 4.627 GHz
+     - met in 10 of 10
+
+At 1.26 V the frequency at V_CTL 0.5 V rises with the trim code. Samples 3, 7, 9 and 10
+(codes 51, 54, 51 and 53) gave 3.755, 3.773, 3.753 and 3.761 GHz, so band_low_mismatch is
+missed there and stays listed in ``signoff/pending``.
+
+The bench printed a negative smallest gain at V_CTL 0.505 V in samples 4 and 6 at 1.14 V and
+sample 6 at 1.26 V (-2.97, -1.88 and -5.52 GHz/V). Each of those ramps started halfway up a
+rise of the ring, and the tuning curve took that first sample as a trough, which read the
+first point up to 45 MHz high. ``figring/tuning.py`` now drops a turning point on either end
+of the record, and the stored ramps of all twenty runs, read again with it, give a smallest
+gain of 0.30 to 0.42 GHz/V, each at 0.505 V. The bench itself was not run again.
+
+8. Misses
 ---------
 
-No figure in these runs misses a limit of the specification. The points below are open.
+The points below are open.
 
 - The driver deck of commit edf4ce9 did not run. The figures of section 4 come from a copy
   with ENB on VSS, the line that the deck now carries.
@@ -512,3 +560,5 @@ No figure in these runs misses a limit of the specification. The points below ar
 - The whole-macro range_high figure at ss_hot, 5.102 GHz, is 1.7 MHz above its limit.
 - Code 0 at ff_wcs, 25 C and 1.2 V gives 3.739 GHz, over the plan's 3.7 GHz.
 - The band figures cover one point at each of ss_bcs and ff_wcs, not the band rows' four.
+- band_low is missed in 4 of 10 mismatch samples at ss, 105 C, 1.26 V (section 7), the worst
+  at 3.773 GHz.

@@ -16,7 +16,8 @@ single PMOS header feeds with the bias current I_B and a MOS capacitor decouples
 sum of I_CTL from V_CTL and I_DAC from the trim code. I_DAC is a multiple of a unit taken from
 the 10 uA reference, so a trim set once at 25 C cancels process spread without adding a
 threshold-dependent drift of its own. The macro has no digital logic and no feedback
-amplifier. The bias generator is driven by V_CTL and IREF and is not self-biased.
+amplifier. The bias generator is driven by V_CTL and IREF and is not self-biased, and a
+detector holds the whole macro disabled while no reference current flows.
 
 The ring and the DAC's unit array are drawn as one core cell. Every figure in section 4 is
 from the extracted core with the bias generator, the DAC steering and the driver as
@@ -46,7 +47,7 @@ source impedance with real edges.
      - source through 10 kohm, 1 pF at the pin
    * - IREF
      - input
-     - 10 uA drawn out of the pin toward VSS
+     - 10 uA drawn out of the pin toward VSS. With the pin open the macro stays disabled.
      - current source with 1 Mohm and 0.2 pF in parallel
    * - D0 to D5
      - input
@@ -54,8 +55,8 @@ source impedance with real edges.
      - logic at the supply level through 1 kohm
    * - EN
      - input
-     - high runs the VCO; low turns the header off, holds the ring and the driver input, and
-       steers every DAC unit to VSS
+     - High runs the VCO while the reference flows. Low turns the header off, holds the ring
+       and the driver, and steers every DAC unit to VSS.
      - logic through 1 kohm, 50 ps edges
    * - OUT
      - output
@@ -70,8 +71,10 @@ source impedance with real edges.
 
 The bias generator drives a triode NMOS from V_CTL. An NMOS cascode holds its drain at IAUX
 times a poly resistor (about 0.23 V), because the cascode's gate is that voltage plus the V_GS
-of a replica diode at the cascode's density. A sink below the replica removes the replica's
-share of I_CTL, so the resistor carries IAUX alone. A PMOS mirror copies twice I_CTL into
+of a replica diode at the cascode's density. A sink below the replica removes 95% of the
+replica's share of I_CTL, so the resistor carries IAUX and a fortieth of I_CTL. The sink pair
+and the two copies that feed the replica and the sink are large devices, because their
+mismatch lands in the resistor's current. A PMOS mirror copies twice I_CTL into
 ISUM, a wide NMOS diode where I_DAC and a floor of 16 units from the reference join. A 1:1
 mirror from ISUM feeds the VBP diode, a sixth of the header, which reaches the header's gate
 through 2 kohm. Both sides of that mirror are composite devices, a wide top NMOS over the
@@ -102,8 +105,15 @@ damper for the package resonance.
 ~~~~~~~~~~~~~~~~~~~
 
 While EN is low, the header's gate is pulled to VDD, RING and NODE3 are pulled low, the
-driver's first gate is pulled to VSS, and the control current is cut. When EN rises, the ring
-starts from this defined state.
+driver's first inverter is cut from VDD with its input and output at VSS, and the control
+current is cut. When EN rises, the ring starts from this defined state.
+
+The blocks see EN only while the reference current flows. A detector compares a copy of two
+reference units (1 uA at the 10 uA reference) with a fixed sink of 0.08 to 0.23 uA over the
+corners, and gates EN with the result. It trips at 0.8 to 2.3 uA of reference current in
+its block deck. With the IREF pin open the bias loop could otherwise start without the
+reference and run the ring untrimmed, so the macro then stays in its hold state whatever EN
+does. The detector's gate adds about 0.2 ns to the enable and 0.2 uA to the supply current.
 
 3.3 Trim procedure
 ~~~~~~~~~~~~~~~~~~
@@ -126,6 +136,12 @@ and the curve steepens towards the top of the range without a step. Its local ga
 3.6 to 4.4 GHz still exceeds the 10 GHz/V that FM modulation asks for at the 1.14 V band
 points, so a modulation should keep to the lower part of V_CTL there (section 4 gives the
 band bench's figures).
+
+Near the top of V_CTL the pull's mirror runs on a fraction of a microampere and settles with
+a time constant near 20 ns. After a step to V_CTL 1.1 V the frequency takes about 50 ns to
+come within 1 MHz of its final value in lab runs of the extracted core at ss, -40 C, 1.26 V, at ff_hot and at
+tt, so the benches read every setting from 1.05 V up after 50 ns
+(``doc/failures/bias-pull-settling.rst``).
 
 4. Characteristics
 ------------------

@@ -265,8 +265,7 @@ findings with the fix as built and the test or run that covers each.
 A reviewer read the landed cells, benches and sign-off configuration of the current-fed ring,
 ran short decks of the schematic cells inside the project's pin drives, and read the logs of
 a clean-clone CI run. The table keeps the three findings taken up here with the fix as built
-and the run that covers each. Findings F3 to F5 (reference, drain copies and standby) are not
-taken up yet and stand in ``signoff/pending``.
+and the run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -301,6 +300,36 @@ taken up yet and stand in ``signoff/pending``.
        frequency is printed.
      - Bench trimmed at every corner and both crossings, and ``tests/test_trimmed.py``,
        where a gapped curve must fail and the case that read across a step is gone.
+   * - F3
+     - The triode drain's resistor carries IAUX plus the difference of two single-device
+       copies of half of I_CTL, so a copy's offset moves the drain and the ring's frequency
+       after the trim. No band point ran with mismatch.
+     - high
+     - The sink pair is 16u/2u in two fingers and both copies are 4u/1u, with the sink copy
+       5% narrower to keep the drain's law (``doc/failures/bias-drain-copies.rst``). In 30
+       draws of the drain block deck at ss, 105 C, 1.26 V the drain's spread at V_CTL 1.1 V
+       fell from 7.59% to 3.80% (one sigma).
+     - ``make drain-mismatch``, and the band bench in ten mismatch samples at ss, 105 C,
+       1.14 and 1.26 V, recorded in ``doc/crossings.rst`` section 8. band_low misses in 4 of
+       the 10 samples at 1.26 V (worst 3.773 GHz), and that run stays listed.
+   * - F4
+     - With IREF open and EN high the bias loop starts without the reference and the ring
+       runs untrimmed, near 1.08 GHz at tt, code 32 and V_CTL 0.8 V.
+     - medium
+     - A reference detector (``cells/figring_detect.spice``) compares two copies of IREF
+       with a long NMOS sink and gates EN, so that the DAC, the bias generator and the ring
+       stay held while no reference current flows.
+     - Bench noref (row noref_swing, at most 50 mV of ring swing with IREF open) at every
+       corner, and the planted fault ``tests/faults/detect_output_unused.patch``, which
+       ties the gated enable back to EN.
+   * - F5
+     - Standby current of 69.7 to 92.1 uA against the 60 uA line, about 17 uA of it in the
+       driver's bias resistor, which sat across the supply while EN was low.
+     - medium
+     - The driver's first inverter is cut from VDD by a header while EN is low and its
+       output is pulled to VSS, so both ends of the bias resistor rest at VSS.
+     - Bench standby at every corner. The row still misses, because the DAC's and the
+       floor's units stay steered to VSS while disabled, and it stays listed.
    * - F6
      - CI took 85 minutes on 8 cores against the 80-minute line, two thirds of it in the lsb
        runs.

@@ -16,6 +16,14 @@ from . import measure, spice, trim
 MACRO        = spice.ROOT / "benches" / "macro.spice"
 SETTLE       = 14e-9
 STOP         = 20e-9
+
+# From V_CTL 1.05 V up a run lasts 56 ns and is read from 50 ns, because there the
+# top-end pull's mirror gate settles with a time constant near 20 ns. At ss, -40 C,
+# 1.26 V, code 51 and 1.1 V the ring still rose 7 MHz from 8 to 20 ns and 0.8 MHz
+# from 48 to 60 ns (doc/failures/bias-pull-settling.rst).
+TOP_VCTL     = 1.05
+TOP_SETTLE   = 50e-9
+TOP_STOP     = 56e-9
 STEP         = "2p"
 RING_START   = 0.45      # V, near the ring's running mean
 TRIM_TEMP    = 25.0
@@ -40,6 +48,7 @@ class Run:
     out: np.ndarray
     supply: np.ndarray
     board: np.ndarray
+    settle: float = SETTLE
 
 
 class Macro:
@@ -93,11 +102,24 @@ class Macro:
             raise BenchError(f"{label} ran at {board.mean():.4f} V, not {level} V")
 
     def run(self, settings, temp=None, vdd=None, stop=STOP, name="case", step=STEP):
-        """One ngspice process; each setting starts from its own operating point.
+        """Runs in the order of settings; each setting starts from its own operating point.
 
+        Settings below TOP_VCTL share one ngspice process that stops at stop, and those at or
+        above it share another that stops at TOP_STOP at least, with their window from TOP_SETTLE.
         The 2 ps step reads a tt ring 0.04% low. A 5 ps step halves the run and reads it 0.23% low, so it
         serves only runs that locate a setting, never a run whose frequency is a figure.
         """
+        low = [one for one in settings if one.vctl < TOP_VCTL]
+        top = [one for one in settings if one.vctl >= TOP_VCTL]
+        found = {}
+        if low:
+            found.update(zip(map(id, low), self._process(low, temp, vdd, stop, name, step, SETTLE)))
+        if top:
+            found.update(zip(map(id, top), self._process(top, temp, vdd, max(stop, TOP_STOP), name, step,
+                                                         TOP_SETTLE)))
+        return [found[id(one)] for one in settings]
+
+    def _process(self, settings, temp, vdd, stop, name, step, settle):
         self.count += 1
         label = f"{name}{self.count}"
         saved = "v(xdut.ring) v(out) i(vsupply) v(vdd_board)"
@@ -110,7 +132,7 @@ class Macro:
         for index, setting in enumerate(settings):
             time, ring, out, supply, board = measure.read_wrdata(self.folder / f"{label}_{index}.txt", columns=8)
             self._check_supply(label, board, vdd)
-            runs.append(Run(setting, time, ring, out, supply, board))
+            runs.append(Run(setting, time, ring, out, supply, board, settle))
         return runs
 
     def frequencies(self, codes, vctl, temp=None, vdd=None, name="freq", step=STEP):
@@ -179,8 +201,10 @@ class Macro:
         return time[inside], ring[inside], vctl[inside]
 
 
-def window(run, start=SETTLE, stop=None):
-    return measure.rail_window(run.time, run.ring, start, run.time[-1] if stop is None else stop)
+def window(run, start=None, stop=None):
+    """The checked window of a run, from its own settling time to its end unless given."""
+    return measure.rail_window(run.time, run.ring, run.settle if start is None else start,
+                               run.time[-1] if stop is None else stop)
 
 
 def _need(name):

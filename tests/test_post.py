@@ -108,7 +108,7 @@ def test_osc_garbled_file_fails(post, tmp_path):
 def test_range_slow_and_fast(post, tmp_path, capsys):
     time, ring = waveform(lambda t: np.full_like(t, 0.25e9), 150e-9, step=10e-12)
     write(tmp_path / "range_low.txt", time, ring)
-    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 74e-9)
     write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
     post["range_"]()
     found = figures(capsys.readouterr().out)
@@ -120,14 +120,14 @@ def test_range_slow_and_fast(post, tmp_path, capsys):
 def test_range_too_slow_for_ten_cycles_fails(post, tmp_path):
     time, ring = waveform(lambda t: np.full_like(t, 0.05e9), 150e-9, step=10e-12)
     write(tmp_path / "range_low.txt", time, ring)
-    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 74e-9)
     write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
     with pytest.raises(measure.MeasureError, match="fewer than 10"):
         post["range_"]()
 
 
 def fast_point(folder):
-    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 50e-9)
+    time, ring = waveform(lambda t: np.full_like(t, 5.3e9), 74e-9)
     write(folder / "range_high.txt", time, ring, np.full_like(time, 0.45))
 
 
@@ -176,10 +176,10 @@ def test_startup_settle(post, tmp_path, capsys):
 
 
 def test_range_fast_point_read_after_its_slow_settling(post, tmp_path, capsys):
-    # 8.6 GHz less 40 MHz decaying with 10 ns: 14 MHz off at 10 ns, 0.9 MHz at 38 ns.
+    # 8.6 GHz less 40 MHz decaying with 15 ns: 16 MHz off at 14 ns, 0.6 MHz at 62 ns.
     time, ring = waveform(lambda t: np.full_like(t, 1.45e9), 40e-9, step=5e-12)
     write(tmp_path / "range_low.txt", time, ring)
-    time, ring = waveform(lambda t: 8.6e9 - 40e6 * np.exp(-t / 10e-9), 50e-9)
+    time, ring = waveform(lambda t: 8.6e9 - 40e6 * np.exp(-t / 15e-9), 74e-9)
     write(tmp_path / "range_high.txt", time, ring, np.full_like(time, 0.45))
     post["range_"]()
     found = figures(capsys.readouterr().out)

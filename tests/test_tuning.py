@@ -75,6 +75,18 @@ def test_square_ring_gives_the_sine_ring_frequency():
     assert found.gain == pytest.approx(2.0 / 0.6, rel=0.02)
 
 
+def test_record_cut_during_a_rise_reads_its_ends_true():
+    # Both ends of the record fall halfway up a rise, where neither is a trough nor a peak.
+    line = lambda vctl: 3.0 + 2.0 * (vctl - 0.5)  # noqa: E731
+    time, ring, vctl = ramp(line, phase=np.pi / 2)
+    peak = np.argmax(ring[-200:] >= 0.99 * ring.max()) + len(ring) - 200
+    rising = np.nonzero(np.diff(ring[peak - 200:peak]) > 0)[0]
+    stop = peak - 200 + rising[len(rising) // 2]
+    found = tuning.curve(time[:stop], ring[:stop], vctl[:stop])
+    assert found.ghz_at(0.5) == pytest.approx(3.0, abs=3e-3)
+    assert found.ghz_at(1.1) == pytest.approx(4.2, abs=3e-3)
+    assert found.gain == pytest.approx(2.0, abs=0.1)
+
 
 def test_ripple_on_the_pin_is_averaged_out():
     # The ring couples a ripple of 1 mV peak to peak into the pin, in phase with its own

@@ -1,15 +1,21 @@
 # figring
 
-figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Near the top of V_CTL a top-end pull sinks current from the header gate, progressively and with no switch in its path, which carries the slow corner to the top of the range on a continuous tuning curve.
+figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Near the top of V_CTL a top-end pull sinks current from the header gate, progressively and with no switch in its path, which carries the slow corner to the top of the range on a continuous tuning curve. A detector passes EN to the blocks only while the reference current flows, so that the ring never runs untrimmed.
 
 The ring and the DAC's unit array are drawn as one core cell, which passes the kit's DRC and LVS, and every row of the specification runs on its extracted netlist with the other blocks as schematics. Rows still missed are listed in `signoff/pending` with their figures and reasons.
 
 ## Block diagram
 
 ```
-                 IREF   D[5:0]  EN
-                  |       |     |
-            +-----v-------v-----v--+  I_DAC
+                           EN
+                            |
+                 IREF  +----v-----------------+
+                  |    | reference detector   |
+                  +---->  figring_detect      |
+                  |    +----+-----------------+
+                  |  D[5:0] | ENI
+                  |    |    |
+            +-----v----v----v------+  I_DAC
             |   trim DAC steering  |-------+
             |   figring_dac        |       |
             +----------^-----------+       |
@@ -95,7 +101,7 @@ make osc
 make test
 ```
 
-`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the first cut's datasheet plots, from a sign-off run's logs).
+`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make drain-mismatch` (the triode drain in 30 mismatch draws at ss, 105 C and 1.26 V), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the first cut's datasheet plots, from a sign-off run's logs).
 
 ## Layout of the project
 
@@ -103,7 +109,7 @@ The folders follow the blocks.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: the drawn core (ring and DAC unit array), the DAC steering, the bias generator, the driver, and the top level `figring.spice` |
+| `cells/` | one SPICE subcircuit a block: the drawn core (ring and DAC unit array), the DAC steering, the bias generator, the driver, the reference detector, and the top level `figring.spice` |
 | `layout/` | `core.py`, the gdstk script that draws the core, and `plot.py`, its picture |
 | `benches/` | sign-off decks, command benches, the antenna model and the block decks in `benches/blocks/` |
 | `figring/` | Python: sizing tables, trim search, waveform measurements, bench runner, plots |
