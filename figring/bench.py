@@ -109,15 +109,14 @@ class Macro:
         The 2 ps step reads a tt ring 0.04% low. A 5 ps step halves the run and reads it 0.23% low, so it
         serves only runs that locate a setting, never a run whose frequency is a figure.
         """
-        low = [one for one in settings if one.vctl < TOP_VCTL]
-        top = [one for one in settings if one.vctl >= TOP_VCTL]
-        found = {}
-        if low:
-            found.update(zip(map(id, low), self._process(low, temp, vdd, stop, name, step, SETTLE)))
-        if top:
-            found.update(zip(map(id, top), self._process(top, temp, vdd, max(stop, TOP_STOP), name, step,
-                                                         TOP_SETTLE)))
-        return [found[id(one)] for one in settings]
+        runs = [None] * len(settings)
+        for upper, until, settle in ((False, stop, SETTLE), (True, max(stop, TOP_STOP), TOP_SETTLE)):
+            places = [index for index, one in enumerate(settings) if (one.vctl >= TOP_VCTL) == upper]
+            if places:
+                done = self._process([settings[index] for index in places], temp, vdd, until, name, step, settle)
+                for index, one in zip(places, done):
+                    runs[index] = one
+        return runs
 
     def _process(self, settings, temp, vdd, stop, name, step, settle):
         self.count += 1

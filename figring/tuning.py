@@ -136,13 +136,12 @@ def cycles(time, ring, vctl):
         raise TuningError("the ring does not move")
     points = turning_points(ring, HYSTERESIS * swing)
 
-    # A record cut during a rise starts on a false trough and may end on a false peak. Drop
-    # both, because their mid-level moves that edge by up to half a rise: a ramp of a mismatch
-    # sample that started mid-rise read its first point 45 MHz high and a gain of -5.5 GHz/V.
+    # A record cut during a rise starts on a false trough. Drop it with its peak, because its
+    # mid-level moves that edge by up to half a rise: a ramp of a mismatch sample that started
+    # mid-rise read its first point 45 MHz high and a gain of -5.5 GHz/V. A peak is listed only
+    # once the fall after it is seen, so the record's last sample is never one.
     if points and points[0] == 0:
         points = points[2:]
-    if len(points) % 2 == 0 and points and points[-1] == len(ring) - 1:
-        points = points[:-1]
     troughs, peaks = points[0::2], points[1::2]
     edges = []
     for trough, peak in zip(troughs, peaks):
