@@ -19,8 +19,8 @@ FAST_START     = 62e-9
 LSB_SETTLE     = 6e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10
-FINAL_START    = 250e-9
-FINAL_STOP     = 300e-9
+FINAL_START    = 150e-9
+FINAL_STOP     = 200e-9
 ENABLE         = 10e-9
 
 

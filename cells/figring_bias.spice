@@ -20,19 +20,23 @@ XMENABLEN  ENB  EN  VSS  VSS  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 * sink below takes 95% of that half out again, so the resistor carries IAUX
 * and a fortieth of I_CTL, and the triode drain sits near IAUX times rppd.
 * IAUX flows whenever IREF does, so the loop never rests at zero current.
-* The sink pair and both copies are large because their mismatch lands in
-* the resistor's current: the first cut's 2u/0.5u copies and 4u/0.5u sinks
-* gave a triode drain spread of 7.6% (one sigma) at V_CTL 1.1 V in 30 draws
-* at ss, 105 C, 1.26 V, and these give 3.8%. The sink copy is 5% narrower than the replica copy, which keeps
-* the drain's law over V_CTL where the first cut's short sinks put it.
+* The sink pair and both copies are larger than the first cut's, because
+* their mismatch lands in the resistor's current: its 2u/0.5u copies and
+* 4u/0.5u sinks gave a triode drain spread of 7.6% (one sigma) at V_CTL
+* 1.1 V in 30 draws at ss, 105 C, 1.26 V, and these give 4.8%. Keep the
+* sinks near 8 um2, because 16u/2u sinks (3.8%) slowed this loop so that the
+* ring still drifted 3.9 MHz from 10 to 27 ns at ff_hot, code 27, and
+* failed the lsb bench's halves check. The sink copy is 5% narrower than
+* the replica copy, which keeps the drain's law over V_CTL where the first
+* cut's short sinks put it.
 XRDRAIN1   VRES     VRESA    VSS  rppd  w=0.5u  l=47u   $ 4 x 25 kohm, 0.2 V at 2 uA
 XRDRAIN2   VRESA    VRESB    VSS  rppd  w=0.5u  l=47u
 XRDRAIN3   VRESB    VRESC    VSS  rppd  w=0.5u  l=47u
 XRDRAIN4   VRESC    VSS      VSS  rppd  w=0.5u  l=47u
 
 XMREPLICA  IAUX     IAUX     VRES  VSS  sg13_lv_nmos  w=2u  l=0.3u  ng=1   $ half the cascode at half its current
-XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=16u l=2u    ng=2   $ saturated at 0.2 V, 32 um2 for matching
-XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=16u l=2u    ng=2
+XMSINK     VRES     SINKGATE VSS   VSS  sg13_lv_nmos  w=8u  l=1u    ng=1   $ saturated at 0.2 V, 8 um2 for matching
+XMSINKREF  SINKGATE SINKGATE VSS   VSS  sg13_lv_nmos  w=8u  l=1u    ng=1
 
 * ------------------------------------------------------------------------------
 * Control current

@@ -141,7 +141,9 @@ Near the top of V_CTL the pull's mirror runs on a fraction of a microampere and 
 a time constant near 20 ns. After a step to V_CTL 1.1 V the frequency takes about 50 ns to
 come within 1 MHz of its final value in lab runs of the extracted core at ss, -40 C, 1.26 V, at ff_hot and at
 tt, so the benches read every setting from 1.05 V up after 50 ns
-(``doc/failures/bias-pull-settling.rst``).
+(``doc/failures/bias-pull-settling.rst``). At the slow corners the pull begins to conduct
+below 1.05 V, and a setting there whose window at 14 to 20 ns is not settled runs again and
+is read after 50 ns.
 
 4. Characteristics
 ------------------

@@ -56,8 +56,8 @@ class Macro:
 
     def __init__(self, header=None, netlist=None, folder=None):
         self.header = Path(header or _need("SIGNOFF_HEADER")).read_text()
-        self.netlist = Path(netlist or _need("SIGNOFF_NETLIST"))
         self.folder = Path(folder or _need("SIGNOFF_DIR"))
+        self.netlist = active_netlist(Path(netlist or _need("SIGNOFF_NETLIST")), self.folder)
         self.vdd = float(_card(self.header, "vdd"))
         self.temp = float(_card(self.header, "temp"))
         self.count = 0
@@ -106,16 +106,34 @@ class Macro:
 
         Settings below TOP_VCTL share one ngspice process that stops at stop, and those at or
         above it share another that stops at TOP_STOP at least, with their window from TOP_SETTLE.
+        A setting below TOP_VCTL whose window fails the halves check joins the second process.
         The 2 ps step reads a tt ring 0.04% low. A 5 ps step halves the run and reads it 0.23% low, so it
         serves only runs that locate a setting, never a run whose frequency is a figure.
         """
         runs = [None] * len(settings)
-        for upper, until, settle in ((False, stop, SETTLE), (True, max(stop, TOP_STOP), TOP_SETTLE)):
-            places = [index for index, one in enumerate(settings) if (one.vctl >= TOP_VCTL) == upper]
-            if places:
-                done = self._process([settings[index] for index in places], temp, vdd, until, name, step, settle)
-                for index, one in zip(places, done):
-                    runs[index] = one
+        lower = [index for index, one in enumerate(settings) if one.vctl < TOP_VCTL]
+        upper = [index for index, one in enumerate(settings) if one.vctl >= TOP_VCTL]
+        if lower:
+            done = self._process([settings[index] for index in lower], temp, vdd, stop, name, step, SETTLE)
+            for index, one in zip(lower, done):
+                runs[index] = one
+
+            # A setting below TOP_VCTL where the pull has begun to conduct may still drift.
+            # Its window is judged first, and an unsettled one runs again as a top setting.
+            for index in lower:
+                try:
+                    window(runs[index])
+                except measure.Unsettled as error:
+                    say(f"{name}: code {settings[index].code}, V_CTL {settings[index].vctl:g} V: {error}; "
+                        f"run again to {TOP_STOP * 1e9:g} ns and read from {TOP_SETTLE * 1e9:g} ns")
+                    upper.append(index)
+                except measure.MeasureError:
+                    pass
+        if upper:
+            done = self._process([settings[index] for index in upper], temp, vdd, max(stop, TOP_STOP), name, step,
+                                 TOP_SETTLE)
+            for index, one in zip(upper, done):
+                runs[index] = one
         return runs
 
     def _process(self, settings, temp, vdd, stop, name, step, settle):
@@ -198,6 +216,16 @@ class Macro:
                              f"within {reach * 1e3:g} mV")
         inside = time >= hold
         return time[inside], ring[inside], vctl[inside]
+
+
+def active_netlist(netlist, folder):
+    """The netlist's copy in folder without its idle transistors (spice.without_idle), as a path."""
+    text, count = spice.without_idle(netlist.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells_active.spice"
+    path.write_text(f"* {netlist.name} without {count} transistors whose four terminals share one net\n{text}\n")
+    say(f"{netlist.name}: {count} idle transistors dropped")
+    return path
 
 
 def window(run, start=None, stop=None):

@@ -19,6 +19,10 @@ class MeasureError(ValueError):
     pass
 
 
+class Unsettled(MeasureError):
+    """A window whose halves differ by more than the check allows."""
+
+
 @dataclass
 class Window:
     frequency: float
@@ -146,7 +150,7 @@ def window_frequency(time, value, top, start, stop, least_cycles=LEAST_CYCLES, h
     first = middle / (edges[middle] - edges[0])
     second = (cycles - middle) / (edges[-1] - edges[middle])
     if abs(first - second) > halves_mhz * 1e6:
-        raise MeasureError(f"the halves of {start:g} to {stop:g} s differ by {abs(first - second) / 1e6:.3g} MHz, "
+        raise Unsettled(f"the halves of {start:g} to {stop:g} s differ by {abs(first - second) / 1e6:.3g} MHz, "
                            f"more than {halves_mhz:g} MHz: not settled")
     return Window(frequency, first, second, cycles, edges[0], edges[-1])
 

@@ -189,6 +189,35 @@ def values(text):
     return {name: value for name, value in found.items() if name not in failed}
 
 
+# Extracted netlist
+
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(n|p)mos$", re.IGNORECASE)
+
+
+def without_idle(netlist):
+    """(text, count): the netlist without the transistors whose drain, gate, source and bulk share one net.
+
+    Such a device, an array's end dummy, carries no current and holds no charge between
+    different nets, so dropping it leaves every node's equations as they were. The
+    extracted core has 52 of them, which took about 30% of a run's time. A device line
+    with continuation lines is kept whole, and a line whose fields can't be read is kept.
+    """
+    kept, count, dropping = [], 0, False
+    for line in netlist.split("\n"):
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        words = line.split()
+        dropping = (len(words) >= 6 and words[0][0] in "Xx" and MOS_MODEL.match(words[5]) is not None
+                    and len({net.lower() for net in words[1:5]}) == 1)
+        if dropping:
+            count += 1
+        else:
+            kept.append(line)
+    return "\n".join(kept), count
+
+
 def temperatures(text):
     """The temperatures at which the log says that analyses ran."""
     return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)})

@@ -108,3 +108,29 @@ def test_header_writes_each_corner_hbt():
     assert "cornerHBT.lib hbt_bcs_mismatch\n" in spice.header(spice.CORNERS["ff_hot"], seed=2)
     ss_bcs = spice.header(spice.CORNERS["ss_bcs"])
     assert "mos_ss\n" in ss_bcs and "res_bcs\n" in ss_bcs and "cap_bcs\n" in ss_bcs and "hbt_wcs\n" in ss_bcs
+
+
+# Idle transistors of an extracted netlist
+
+def test_idle_transistors_are_dropped_and_others_kept():
+    netlist = "\n".join([
+        ".subckt core VDD VSS A",
+        "X0 VDD VDD VDD VDD sg13_lv_pmos w=1u l=4u",
+        "X1 A VDD VDD VDD sg13_lv_pmos w=1u l=4u",
+        "X2 VSS VSS VSS vss sg13_lv_nmos w=1u",
+        "+ l=0.13u",
+        "X3 A A A A rppd w=1u l=1u",
+        "X4 A VSS A A sg13_lv_nmos w=1u l=1u",
+        "C0 A A 1f",
+        ".ends core",
+    ])
+    text, count = spice.without_idle(netlist)
+    assert count == 2
+    assert text.split("\n") == [".subckt core VDD VSS A", "X1 A VDD VDD VDD sg13_lv_pmos w=1u l=4u",
+                                "X3 A A A A rppd w=1u l=1u", "X4 A VSS A A sg13_lv_nmos w=1u l=1u", "C0 A A 1f",
+                                ".ends core"]
+
+
+def test_netlist_without_idle_transistors_is_unchanged():
+    netlist = "X1 A B C D sg13_lv_nmos w=1u\n+ l=1u\nX2 D C B A sg13_hv_pmos w=2u"
+    assert spice.without_idle(netlist) == (netlist, 0)

@@ -288,13 +288,16 @@ def test_measured_curve_at_ss_hot_fails_inside_the_step(trimmed, error):
     assert abs(low.ghz - 3.75) <= 0.005
     for target in (4.0, 4.25):
         curve = Curve(power)
-        with pytest.raises(error, match=f"^{target} GHz not reached within 5 MHz in 6 power runs") as raised:
+        # With eight runs the secant may come back to a V_CTL already run before the count runs out.
+        runs = trimmed["RUNS_PER_TARGET"]
+        with pytest.raises(error, match=f"^{target} GHz( not reached within 5 MHz in {runs} power runs|: the secant returns)") \
+                as raised:
             trimmed["refine"](curve, (target,), sweep)
         # The runs close on the step's edge, whose lower side tops out at 3.934 GHz.
         ghz, vctl = nearest_in(str(raised.value))
         assert 3.90 < ghz < 3.9268 * POWER_READS + 1e-4
         assert 0.9 < vctl < 0.9625
-        assert curve.count == 6
+        assert curve.count <= runs
 
 
 # Refusals

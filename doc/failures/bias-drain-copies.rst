@@ -15,3 +15,8 @@ The long sinks take out the copy's current, so the sink copy is made 5% narrower
 The same 30 draws then give 2.36%, 3.22% and 3.80%.
 Enable to settled frequency in the startup bench on the schematic (lab runs) was 69.0 ns at tt and V_CTL 1.1 V against 73.3 ns for the first cut, 31.4 ns at ss_cold and 58.4 ns at ff_hot, so the larger sink gates do not slow the start.
 The band bench in ten mismatch samples at ss, 105 C, 1.14 and 1.26 V is recorded in the crossing runs.
+
+The 16u/2u sinks slowed the drain reference's loop, so that the lsb bench at ff_hot failed its halves check at 25 codes (``doc/failures/bench-lsb-ff-hot-drift.rst``).
+The sinks are now 8u/1u in one finger, with both copies kept at 4u/1u and the sink copy 5% narrower.
+The same 30 draws give 2.61%, 3.93% and 4.79% about means of 0.291, 0.274 and 0.277 V, within 1% of the first cut's means.
+The band bench in mismatch samples recorded in the crossing runs ran with the 16u/2u sinks and has not been run again.

@@ -23,3 +23,12 @@ A run at V_CTL 1.05 V or above lasts 56 ns and is read from 50 ns, and the range
 Lab runs of the extracted core with these windows gave 0.48 MHz between the halves at ff_hot and at most 0.43 MHz at ss_cold, ss, 105 C, tt, ff, -40 C, 1.14 V and tt, 105 C, 1.26 V.
 The frequency after a step of V_CTL near the top of its range therefore takes about 50 ns to settle within 1 MHz, which the datasheet states.
 Whether this lag smooths the gains that the band bench's ramp reads near the top of V_CTL was not examined.
+
+The clean-clone CI run of commit 53e9093 then failed two windows below V_CTL 1.05 V.
+At ss_cold the trimmed bench's power run for 4.25 GHz read 2.11 MHz between the halves of 14 to 30 ns, and at ff, -40 C a run of its locating sweep read 1.05 MHz between the halves of 14 to 20 ns.
+At the slow corners the pull begins to conduct below 1.05 V, so a fixed threshold of V_CTL does not find every setting where the slow node acts.
+
+Fix: a setting below 1.05 V whose window fails the halves check runs again as a top setting, 56 ns long and read from 50 ns, and its log line names the setting.
+The rerun must then pass the same check.
+With a time constant near 20 ns the halves of a 6 ns window differ by about 15% of what is left to settle, so a window at 14 to 20 ns that holds the 1 MHz check can still lie up to about 7 MHz below its final frequency where the pull acts.
+This bounds the error of the power runs near the top of the band, whose targets hold within 5 MHz, and it was not measured.

@@ -1,0 +1,22 @@
+The clean-clone CI ran past its two hours
+=========================================
+
+The clean-clone CI run of commit 53e9093 did not finish within CI's limit of 120 minutes.
+Its log ends in the macro's spec report, so every bench had run, and the drawn core's sign-off had not.
+The clean-clone run of 8cb1aeb, before the longer top-of-range windows and the reference detector, took 78 minutes.
+
+The time goes into the PSP transistor model.
+A profile of the osc deck at tt put 59% of ngspice's time in the model's evaluation and 14% more in the maths library that it calls.
+Three changes to the solver were tried in lab runs of the same deck, and none helped.
+
+1. The KLU solver ran 16% slower than ngspice's default Sparse 1.3.
+2. A 10 ps step in place of 5 ps ran slower, 280 s against 177 s for nine lsb codes, and one of its windows failed the 1 MHz halves check. A ramp ran 155 s against 97 s.
+3. Shorter lsb runs, 7 ns a code read from 4 ns, held the steps of codes 28 to 36 at tt within 0.2 MHz. The stored records of the 8cb1aeb run show that at ff_hot the middle codes' halves then reach 1.19 MHz, and at ss_cold the lowest codes hold 7 cycles in a 3 ns window, under the check's 8. The lsb runs keep 10 ns a code.
+
+Fix: the benches drop the extracted core's idle transistors.
+The core's 52 array dummies each have drain, gate, source and bulk on one net, so they carry no current and hold no charge between different nets.
+In a lab run of 4 ns of the osc deck at tt, the netlist without them ran in 10.3 and 11.9 s against 15.4 and 17.3 s, and over the whole 16 ns deck the ring's waveform moved by at most 1.05 uV.
+The command benches write the netlist without them into their run folder, and the deck benches lsb, startup and range run through benches/run_deck.py, which does the same.
+The dummies stay in the layout and in the netlist that lvs compares.
+
+The startup bench also runs 200 ns in place of 300 ns and reads its final frequency from 150 ns, seven times the 20 ns of the slowest node after enable.
