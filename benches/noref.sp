@@ -17,6 +17,12 @@
 * Each run reads the ring's swing over its last 10 ns, at the middle and at
 * the top of V_CTL.
 .ic v(xdut.ring)=0
+
+* Keep 1 Tohm from every node to ground, at most 1.2 pA a node. Without it
+* the detector's planted fault at ss_cold failed gmin and source stepping, and
+* ngspice's transient operating point ran past the bench's 10 minutes in the
+* clean-clone run at 5786621. With it the faulted run took 106 s.
+.option rshunt=1e12
 .control
 tran 5p 40n
 meas tran ring_top_0p8     max v(xdut.ring) from=30n to=40n

@@ -504,7 +504,9 @@ reach of the plan is missed at that crossing by 39 MHz while the trim itself sti
 
 Finding F3 of the third design review asks for the band bench at ss, 105 C, 1.14 and 1.26 V in
 ten mismatch samples. It ran on 2026-12-24 on the cells with the enlarged drain reference copies
-and sinks and the reference detector, with the driver and the top-end pull of commit 8cb1aeb:
+and sinks (16u/2u) and the reference detector, with the driver and the top-end pull of commit
+8cb1aeb. The sinks were later cut to 8u/1u (``doc/failures/bench-lsb-ff-hot-drift.rst``), and
+this run has not been repeated on them:
 
 .. code-block:: none
 

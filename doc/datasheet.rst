@@ -164,95 +164,99 @@ that the row is not judged at that corner.
      - ff_hot
    * - Trim code at 25 C, 1.2 V
      -
-     - 27
+     - 26
      - 50
-     - 9
+     - 8
    * - Frequency at code 32, V_CTL 0.8 V
      - 3.1 to 5.1 GHz (tt)
-     - 4.155 GHz
+     - 4.173 GHz
      -
-     - 
+     -
    * - Lowest setting, code 0, V_CTL 0.5 V
      - at most 3.1 GHz
-     - 2.068 GHz
-     - 1.496 GHz
-     - 2.794 GHz
+     - 2.071 GHz
+     - 1.497 GHz
+     - 2.895 GHz
    * - Highest setting, code 63, V_CTL 1.1 V
      - at least 5.1 GHz
-     - 7.219 GHz
-     - 5.207 GHz
-     - 9.573 GHz
+     - 6.955 GHz
+     - 5.205 GHz
+     - 7.119 GHz
    * - Highest f at V_CTL 0.5 V over temperature and supply
      - at most 3.75 GHz
-     - 3.449 GHz
-     - 3.692 GHz
-     - 3.240 GHz
+     - 3.438 GHz
+     - 3.699 GHz
+     - 3.289 GHz
    * - Lowest f at V_CTL 1.1 V over temperature and supply
      - at least 4.25 GHz
-     - 6.429 GHz
-     - 5.102 GHz
-     - 8.086 GHz
+     - 4.662 GHz
+     - 4.884 GHz
+     - 4.632 GHz
    * - Trimmed centre frequency
      - 3.975 to 4.025 GHz (tt)
-     - 4.006 GHz
-     - 3.992 GHz
-     - 4.015 GHz
+     - 3.995 GHz
+     - 3.999 GHz
+     - 4.016 GHz
    * - Largest step between codes
      - at most 60 MHz
      - 36.0 MHz
-     - 29.8 MHz
-     - 44.0 MHz
+     - 29.7 MHz
+     - not measured (43.5 MHz read without the halves check)
    * - Smallest step between codes
      - at least 0 MHz
      - 21.9 MHz
-     - 13.2 MHz
-     - 29.1 MHz
+     - 13.1 MHz
+     - not measured (28.6 MHz read without the halves check)
    * - Output power across the band
      - -24 to -14.3 dBm
-     - -18.80 to -18.67 dBm
-     - -21.12 to -20.86 dBm
+     - -18.81 to -18.67 dBm
+     - -21.42 to -20.89 dBm
      - -17.33 to -17.24 dBm
    * - Second harmonic below the fundamental
      - at least 8 dB
-     - 23.4 dB
-     - 22.3 dB
-     - 25.3 dB
+     - 25.7 dB
+     - 24.9 dB
+     - 27.3 dB
    * - Third harmonic below the fundamental
      - at least 8 dB
-     - 14.6 dB
-     - 22.0 dB
+     - 14.7 dB
+     - 22.4 dB
      - 12.4 dB
    * - Enable to 1% of final frequency, V_CTL 0.5 and 1.1 V
      - at most 100 ns
-     - 16.8 and 5.3 ns
-     - 19.3 and 5.3 ns
-     - 14.0 and 5.9 ns
+     - 19.3 and 69.8 ns
+     - 25.0 and 31.9 ns
+     - 19.4 and 64.3 ns
    * - DC power at 4.25 GHz
      - at most 1.2 mW (tt)
-     - 1.033 mW
-     - 0.904 mW
-     - 1.150 mW
+     - 1.045 mW
+     - 0.963 mW
+     - 1.152 mW
    * - Supply pushing after trim (stretch)
      - at most 2 GHz/V
-     - 1.96 GHz/V
-     - 3.32 GHz/V
-     - 1.31 GHz/V
+     - 1.94 GHz/V
+     - 3.33 GHz/V
+     - 1.38 GHz/V
    * - Supply current with EN low (design budget)
      - at most 60 uA
-     - 76.2 uA
-     - 69.7 uA
-     - 92.1 uA
+     - 60.6 uA
+     - 59.4 uA
+     - 67.7 uA
 
 The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
-corner's process. In ten mismatch samples at tt, the lsb runs gave largest steps of 35.5 to
-36.7 MHz and smallest steps of 19.9 to 23.0 MHz. At
-the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff, -40 C, 1.26 V and
--21.83 to -21.70 dBm at ss, 105 C, 1.14 V.
+corner's process. At ff_hot the lsb run failed its 1 MHz halves check at codes 25 to 31, so the
+step rows give no figure there (``doc/failures/bench-lsb-ff-hot-drift.rst``). In ten mismatch
+samples at tt, the lsb runs gave largest steps of 34.6 to 37.6 MHz and smallest steps of 20.8 to
+23.0 MHz. At the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff,
+-40 C, 1.26 V and -22.14 to -21.71 dBm at ss, 105 C, 1.14 V. With IREF open the ring's swing
+stayed under 1e-5 mV at every locked corner (bench noref).
 
 4.1 Plots
 ~~~~~~~~~
 
-The plots below are drawn by ``figring/plots.py`` from the logs of the same CI run.
+The plots below were drawn by ``figring/plots.py`` from the logs of earlier clean-clone runs, the lsb plot from the run at 8e40ff4 and the tuning plot from the run at 08c80da, before the
+top-end pull. They have not been redrawn from the run at 5786621, whose lsb figures now sit in
+each run's command log, where ``figring/plots.py`` does not yet read them.
 
 .. image:: plots/tuning.png
    :width: 60%
@@ -279,10 +283,16 @@ The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
 - The model, its agreement row and the phase-noise estimate are not built.
-- Standby current is 69.7 to 92.1 uA against the 60 uA design budget, because the DAC and the
+- The lsb rows are not measured at ff_hot, where the window of codes 25 to 31 still drifts by up
+  to 1.62 MHz (``doc/failures/bench-lsb-ff-hot-drift.rst``).
+- The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
+  to 54.3 GHz/V at ff, 105 C, and 50 GHz/V above the band, up to 209.2 GHz/V at ff, -40 C, from
+  the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp reads the pull
+  late, so these figures are low near the top of V_CTL.
+- Standby current is 59.4 to 67.7 uA against the 60 uA design budget, because the DAC and the
   floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).
-- Supply pushing (stretch) is 3.32 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.96 GHz/V)
-  and ff_hot (1.31 GHz/V).
+- Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.94 GHz/V)
+  and ff_hot (1.38 GHz/V).
 
 The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
 at low supply, slow and cold at high supply, passives against transistors) are recorded in

@@ -295,7 +295,7 @@ and the run that covers each.
        the comparator's gap (3.904 and 3.921 GHz for 4.0 and 4.25 GHz at ss, 105 C, 1.14 V).
      - medium-high
      - Each power run is refined by the secant on the power runs' own frequencies, within
-       six runs a target, and must land within 5 MHz of 3.75, 4.0 or 4.25 GHz, or the bench
+       eight runs a target, and must land within 5 MHz of 3.75, 4.0 or 4.25 GHz, or the bench
        fails naming the target and the nearest frequency found. Every power run's V_CTL and
        frequency is printed.
      - Bench trimmed at every corner and both crossings, and ``tests/test_trimmed.py``,
@@ -305,13 +305,16 @@ and the run that covers each.
        copies of half of I_CTL, so a copy's offset moves the drain and the ring's frequency
        after the trim. No band point ran with mismatch.
      - high
-     - The sink pair is 16u/2u in two fingers and both copies are 4u/1u, with the sink copy
-       5% narrower to keep the drain's law (``doc/failures/bias-drain-copies.rst``). In 30
-       draws of the drain block deck at ss, 105 C, 1.26 V the drain's spread at V_CTL 1.1 V
-       fell from 7.59% to 3.80% (one sigma).
+     - The sink pair is 8u/1u and both copies are 4u/1u, with the sink copy 5% narrower to
+       keep the drain's law (``doc/failures/bias-drain-copies.rst``). In 30 draws of the
+       drain block deck at ss, 105 C, 1.26 V the drain's spread at V_CTL 1.1 V fell from
+       7.59% to 4.79% (one sigma). Sinks of 16u/2u gave 3.80%, but they slowed the drain
+       reference's loop until the lsb bench at ff_hot failed its halves check
+       (``doc/failures/bench-lsb-ff-hot-drift.rst``).
      - ``make drain-mismatch``, and the band bench in ten mismatch samples at ss, 105 C,
-       1.14 and 1.26 V, recorded in ``doc/crossings.rst`` section 8. band_low misses in 4 of
-       the 10 samples at 1.26 V (worst 3.773 GHz), and that run stays listed.
+       1.14 and 1.26 V with the 16u/2u sinks, recorded in ``doc/crossings.rst`` section 7.
+       band_low missed in 4 of the 10 samples at 1.26 V (worst 3.773 GHz). That run was not
+       repeated with the 8u/1u sinks, and it stays listed.
    * - F4
      - With IREF open and EN high the bias loop starts without the reference and the ring
        runs untrimmed, near 1.08 GHz at tt, code 32 and V_CTL 0.8 V.
@@ -336,8 +339,10 @@ and the run that covers each.
      - medium
      - The range bench's slow point runs 40 ns and only runs 150 ns when its window holds
        too few cycles, the trims of the band and pushing benches run at the 5 ps step, and
-       the longest benches are listed first. The lsb runs keep 10 ns a code, because every
-       shorter start left ff_hot's middle codes near or over the 1 MHz halves check in lab
-       runs, and the band bench's ramp adds its own cost.
-     - The clean-clone run's time in the README.
+       the longest benches are listed first. Every bench drops the extracted core's 52 idle
+       dummies before its run (about 30% of a run), and the startup bench runs 200 ns. The
+       lsb runs keep 10 ns a code, because shorter runs left ff_hot's middle codes over the
+       1 MHz halves check and ss_cold's slowest codes under eight cycles.
+     - The clean-clone run at 5786621 took 97 minutes, still over the line, with the longer
+       windows at the top of V_CTL and the reruns of unsettled settings. It stays listed.
 

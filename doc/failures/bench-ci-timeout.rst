@@ -20,3 +20,7 @@ The command benches write the netlist without them into their run folder, and th
 The dummies stay in the layout and in the netlist that lvs compares.
 
 The startup bench also runs 200 ns in place of 300 ns and reads its final frequency from 150 ns, seven times the 20 ns of the slowest node after enable.
+
+The clean-clone run at 5786621, with these changes, took 97 minutes (5828 s) on 8 cores, 85 of them in the macro's spec check and 10 in the planted faults.
+Its benches took 586 CPU minutes with all 8 cores busy: lsb 230, band 174, trimmed 125, startup 24 and pushing 17.
+The longer windows at the top of V_CTL and the reruns of unsettled settings added to it, so the run is still over the 80-minute line, and that stays listed.

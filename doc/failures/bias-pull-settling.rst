@@ -22,11 +22,11 @@ Fix: the circuit stays as it is and the benches wait for it.
 A run at V_CTL 1.05 V or above lasts 56 ns and is read from 50 ns, and the range bench's fast point runs 74 ns and is read from 62 ns.
 Lab runs of the extracted core with these windows gave 0.48 MHz between the halves at ff_hot and at most 0.43 MHz at ss_cold, ss, 105 C, tt, ff, -40 C, 1.14 V and tt, 105 C, 1.26 V.
 The frequency after a step of V_CTL near the top of its range therefore takes about 50 ns to settle within 1 MHz, which the datasheet states.
-Whether this lag smooths the gains that the band bench's ramp reads near the top of V_CTL was not examined.
+This lag also bends the band bench's ramp near the top of V_CTL. In the clean-clone run at 5786621 the ramp ended at 5.010 GHz against 5.838 GHz in the settled window at 1.1 V at ss, -40 C, 1.26 V, so the gains that the ramp reads there are low. This stays listed as bench-ramp-lag.
 
 The clean-clone CI run of commit 53e9093 then failed two windows below V_CTL 1.05 V.
 At ss_cold the trimmed bench's power run for 4.25 GHz read 2.11 MHz between the halves of 14 to 30 ns, and at ff, -40 C a run of its locating sweep read 1.05 MHz between the halves of 14 to 20 ns.
-At the slow corners the pull begins to conduct below 1.05 V, so a fixed threshold of V_CTL does not find every setting where the slow node acts.
+At the slow corners the pull begins to conduct below 1.05 V, so a fixed threshold of V_CTL does not find every setting where the slow node acts. Lab runs at ff also showed windows of 1.03 to 2.11 MHz at V_CTL 0.8 to 1.0 V, among them the trim's code 32 at 25 C and 1.2 V, where the drain reference's loop drifts as well (doc/failures/bench-lsb-ff-hot-drift.rst).
 
 Fix: a setting below 1.05 V whose window fails the halves check runs again as a top setting, 56 ns long and read from 50 ns, and its log line names the setting.
 The rerun must then pass the same check.

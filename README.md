@@ -36,55 +36,63 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-23 at commit 8e40ff4, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator and driver as schematics, and DRC, LVS and the core's own rows on the drawn core alone. In that run the range bench's run at ff_hot passed its 10-minute time-out, so range_low and range_high gave no value at ff_hot, the planted circuit fault (bypass comparator inputs swapped) had nothing to catch, and the macro's run ended `SIGNOFF FAIL`. The core's run ended `SIGNOFF PASS`. The figures of range at ff_hot come from the next clean-clone run, at commit 8a20382 with the time-out raised to 30 minutes, whose range runs had ended (9.0 minutes at ff_hot) when this page was written, while the rest of that run was still going. No model exists yet, so model_agreement and phase_noise are not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-24 at commit 5786621, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's spec check ended open, with every miss on the pending list. The macro's run still ended `SIGNOFF FAIL`, because the planted detector fault's noref run at ss_cold did not finish within its 10 minutes, so the fault caught nothing there. At tt and ff_hot the faulted copy's ring swung 708 and 579 mV against the row's 50 mV. The noref deck now keeps 1 Tohm from every node to ground. With it, that run's faulted deck at ss_cold, taken from the CI run's folder, finished in 106 s in a lab run with 987 mV of swing, and `signoff sim` of the noref bench on the product met the row at all three corners (at most 8.4e-6 mV). The whole `signoff run` has not run again on this change, so the fault's catch at all three corners in one sign-off run is not shown yet. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
 
-The table gives each row of the specification with its worst figure.
+The table gives each row of the specification with its worst figure from that run.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| osc_typical | 3.1 to 5.1 GHz | 4.155 GHz | tt | met |
-| range_low | at most 3.1 GHz | 2.794 GHz | ff_hot | met |
-| range_high | at least 5.1 GHz | 5.207 GHz | ss_cold | met |
-| band_low | at most 3.75 GHz | 3.692 GHz | ss, 105 C, 1.26 V, code 50 | met |
-| band_high | at least 4.25 GHz | 5.102 GHz | ss, 105 C, 1.14 V, code 50 | met, above the bypass threshold |
-| trim_centre | 3.975 to 4.025 GHz | 4.006 GHz (code 27) | tt | met |
-| lsb_step | at most 60 MHz | 44.0 MHz | ff_hot | met |
-| lsb_monotonic | at least 0 MHz | 13.2 MHz | ss_cold | met |
-| lsb_step_mismatch | at most 60 MHz | 36.7 MHz | tt, sample 1 | met |
-| lsb_monotonic_mismatch | at least 0 MHz | 19.9 MHz | tt, sample 5 | met |
-| pout_min | at least -24 dBm | -21.12 dBm | ss_cold | met |
+| osc_typical | 3.1 to 5.1 GHz | 4.173 GHz | tt | met |
+| range_low | at most 3.1 GHz | 2.895 GHz | ff_hot | met |
+| range_high | at least 5.1 GHz | 5.205 GHz | ss_cold | met |
+| band_low | at most 3.75 GHz | 3.699 GHz | ss, 105 C, 1.26 V, code 50 | met |
+| band_high | at least 4.25 GHz | 4.632 GHz | ff, 105 C, 1.26 V, code 8 | met |
+| trim_centre | 3.975 to 4.025 GHz | 3.995 GHz (code 26) | tt | met |
+| lsb_step | at most 60 MHz | 36.0 MHz at tt, 29.7 MHz at ss_cold | tt | not measured at ff_hot |
+| lsb_monotonic | at least 0 MHz | 21.9 MHz at tt, 13.1 MHz at ss_cold | ss_cold | not measured at ff_hot |
+| lsb_step_mismatch | at most 60 MHz | 37.6 MHz | tt, sample 1 | met |
+| lsb_monotonic_mismatch | at least 0 MHz | 20.8 MHz | tt, sample 2 | met |
+| pout_min | at least -24 dBm | -21.42 dBm | ss_cold | met |
 | pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met |
-| h2_rejection | at least 8 dB | 22.3 dB | ss_cold | met |
+| h2_rejection | at least 8 dB | 24.9 dB | ss_cold | met |
 | h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met |
-| settle | at most 100 ns | 19.3 ns | ss_cold, V_CTL 0.5 V | met |
-| dc_power | at most 1.2 mW | 1.033 mW | tt | met |
+| settle | at most 100 ns | 69.8 ns | tt, V_CTL 1.1 V | met |
+| dc_power | at most 1.2 mW | 1.045 mW | tt | met |
 | model_agreement | at most 3% | | | not built |
 | phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
-| supply_pushing (stretch) | at most 2 GHz/V | 3.32 GHz/V | ss_cold | missed at ss_cold, met at tt (1.96) and ff_hot (1.31) |
+| supply_pushing (stretch) | at most 2 GHz/V | 3.33 GHz/V | ss_cold | missed at ss_cold, met at tt (1.94) and ff_hot (1.38) |
 | pout_max_ff_cold | at most -14.3 dBm | -16.40 dBm | ff, -40 C, 1.26 V | met |
 | pout_min_ff_cold | at least -24 dBm | -16.47 dBm | ff, -40 C, 1.26 V | met |
-| pout_min_ss_hot | at least -24 dBm | -21.83 dBm | ss, 105 C, 1.14 V | met |
-| pout_max_ss_hot | at most -14.3 dBm | -21.70 dBm | ss, 105 C, 1.14 V | met |
-| standby_current (design budget) | at most 60 uA | 92.1 uA | ff_hot | missed |
+| pout_min_ss_hot | at least -24 dBm | -22.14 dBm | ss, 105 C, 1.14 V | met |
+| pout_max_ss_hot | at most -14.3 dBm | -21.71 dBm | ss, 105 C, 1.14 V | met |
 
-The core cell is 43.69 by 48.08 um (2100.6 um2) and carries 370 fF of extracted wiring. Its own rows give a ring frequency of 3.81 to 4.49 GHz with 270 uA in the header and a D5 to reference ratio of 1.597 to 1.608, against 1.6 for 32 over 20 units.
+The project's own rows from the same run follow.
 
-Each lsb run starts every code from its own operating point with the rail, RING and the driver's coupling plate and input gate near their settled values, and reads a window from 6 ns in 10 ns a code. Every code's window held the 1 MHz halves check at every corner and in all ten samples. The band is covered at every corner, but at 105 C and 1.14 V its top lies above the bypass comparator's threshold, where the frequency rises steeply (3.90 to 4.02 GHz at V_CTL 0.9 V).
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| tuning_gain_band | at most 10 GHz/V | 54.3 GHz/V | ff, 105 C, 1.14 V | missed at 4 of 12 band points |
+| tuning_gain_outside | at most 50 GHz/V | 209.2 GHz/V | ff, -40 C, 1.14 V | missed at 4 of 12 band points |
+| tuning_monotonic | at least 0 GHz/V | 0.31 GHz/V | ss, 105 C, 1.14 V | met |
+| standby_current (design budget) | at most 60 uA | 67.7 uA | ff_hot | missed at ff_hot and tt (60.6 uA) |
+| noref_swing | at most 50 mV | 8.3e-6 mV | ff_hot | met |
 
-The spec check of the macro's sign-off run at 8e40ff4 took 77 minutes (4596 s) on 8 cores, including the range run's 10 minutes at its time-out, and the whole `.ci/run` took 85 minutes. That is far over the 30-minute aim, and it is listed in `signoff/pending`. The table below gives each bench's time from the earlier clean-clone run at 08c80da, before the lsb runs were cut from 11 ns to 10 ns a code, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run. Most of it is in the lsb runs, 13 of them at 64 codes each.
+At ff_hot the lsb run failed the 1 MHz halves check at codes 25 to 31 (up to 1.62 MHz), so lsb_step and lsb_monotonic gave no figure there. Read from the same files without the check, the steps at ff_hot lie between 28.6 and 43.5 MHz and all rise. The band bench's ramp reads the top-end pull late near the top of V_CTL, so its gain figures there are low; this is listed as bench-ramp-lag. The core cell is 43.69 by 48.08 um (2100.6 um2).
 
-| Bench | CPU minutes | ngspice runs | Longest corner |
+The whole `.ci/run` took 97 minutes (5828 s) on 8 cores, 85 minutes of it in the macro's spec check and 10 minutes in the planted faults. That is over the 80-minute line, and it is listed in `signoff/pending`. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
+
+| Bench | CPU minutes | ngspice runs | Longest run |
 |---|---|---|---|
-| lsb | 225.5 | 13 | 23.4 min |
-| band | 95.8 | 40 | 8.6 min |
-| trimmed | 64.8 | 22 | 14.1 min |
-| startup | 29.9 | 6 | 6.7 min |
-| pushing | 20.2 | 13 | 7.2 min |
-| range | 10.8 | 3 | 5.0 min |
-| osc | 0.5 | 1 | 0.5 min |
-| standby | 0.2 | 3 | 0.1 min |
+| lsb | 229.6 | 13 | 23.5 min |
+| band | 173.6 | 68 | 11.3 min |
+| trimmed | 124.8 | 42 | 5.9 min |
+| startup | 24.2 | 6 | 5.7 min |
+| pushing | 17.1 | 14 | 3.3 min |
+| range | 11.8 | 3 | 4.6 min |
+| noref | 3.5 | 3 | 1.2 min |
+| osc | 0.8 | 1 | 0.8 min |
+| standby | 0.3 | 3 | 0.1 min |
 
-An lsb run took 17 to 23 minutes there against the 4-minute aim of the plan. With 10 ns a code, the lsb runs at ss_cold and ff_hot took 12 and 20 minutes in a `signoff sim` run of those two corners alone. Loosening ngspice's reltol from 1e-4 to 1e-3 ran one code 2.6 times faster in a lab run at ff_hot, but moved code 31 by 22 MHz, so the benches keep 1e-4.
+The benches drop the extracted core's 52 array dummies, whose four terminals share one net, before each run, which took about 30% off a run of the osc deck in a lab comparison (`doc/failures/bench-ci-timeout.rst`). The clean-clone run of the previous commit, 53e9093, did not finish within CI's 120 minutes.
 
 ## Running it
 
@@ -111,7 +119,7 @@ The folders follow the blocks.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: the drawn core (ring and DAC unit array), the DAC steering, the bias generator, the driver, the reference detector, and the top level `figring.spice` |
 | `layout/` | `core.py`, the gdstk script that draws the core, and `plot.py`, its picture |
-| `benches/` | sign-off decks, command benches, the antenna model and the block decks in `benches/blocks/` |
+| `benches/` | sign-off decks, command benches, `run_deck.py` (runs the lsb, startup and range decks on the netlist without the core's 52 idle dummies), the antenna model and the block decks in `benches/blocks/` |
 | `figring/` | Python: sizing tables, trim search, waveform measurements, bench runner, plots |
 | `signoff/` | `figring.toml` (every locked row, on the extracted core), `figring_core.toml` (DRC, LVS and the core's own rows), the copied specification limits, the pending list, and `crossings/` (crossed corners, run outside CI) |
 | `tests/` | pytest for the trim search and the measurements, own cases in `tests/cases/`, planted faults in `tests/faults/` |
