@@ -36,7 +36,7 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-24 at commit 5786621, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's spec check ended open, with every miss on the pending list. The macro's run still ended `SIGNOFF FAIL`, because the planted detector fault's noref run at ss_cold did not finish within its 10 minutes, so the fault caught nothing there. At tt and ff_hot the faulted copy's ring swung 708 and 579 mV against the row's 50 mV. The noref deck now keeps 1 Tohm from every node to ground. With it, that run's faulted deck at ss_cold, taken from the CI run's folder, finished in 106 s in a lab run with 987 mV of swing, and `signoff sim` of the noref bench on the product met the row at all three corners (at most 8.4e-6 mV). The whole `signoff run` has not run again on this change, so the fault's catch at all three corners in one sign-off run is not shown yet. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-24 at commit 5786621, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's spec check ended open, with every miss on the pending list. The macro's run still ended `SIGNOFF FAIL`, because the planted detector fault's noref run at ss_cold did not finish within its 10 minutes, so the fault caught nothing there. At tt and ff_hot the faulted copy's ring swung 708 and 579 mV against the row's 50 mV. The noref deck now keeps 1 Tohm from every node to ground. With that option added to the CI run's faulted decks, lab runs finished in under 2 minutes with 987, 806 and 644 mV of swing at ss_cold, tt and ff_hot, and `signoff sim` of the noref bench on the product met the row at all three corners (at most 8.4e-6 mV). The whole `signoff run` has not run again on this change, so the fault's catch at all three corners in one sign-off run is not shown yet. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
 
 The table gives each row of the specification with its worst figure from that run.
 
