@@ -50,10 +50,7 @@ def run(name):
     deck = assemble((BENCHES / f"{name}.sp").read_text(), header, netlist)
     text = spice.run(deck, folder, name, minutes=MINUTES[name])
 
-    wanted = float(bench._card(header, "temp"))
-    used = spice.temperatures(text)
-    if used != [wanted]:
-        raise bench.BenchError(f"{name} ran at {used} C, not {wanted} C")
+    bench.check_temperature(name, text, float(bench._card(header, "temp")))
     post.BENCHES[name]()
 
 

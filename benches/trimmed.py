@@ -33,8 +33,9 @@ HIGHEST_VCTL    = 1.1
 # ones follow the secant. The sweep is 50 mV apart above 0.8 V, where the
 # top-end pull bends the curve, because a sweep 0.2 V apart at ss_cold seeded
 # 4.25 GHz at 4.97 GHz and three runs left it at 4.02 GHz. At ss_cold the
-# curve near 4.25 GHz rises about 35 GHz/V, and a lab run there reached the
-# target at its sixth run, so eight are allowed.
+# curve near 4.25 GHz rises about 35 GHz/V. A lab run there reached the
+# target at its sixth run, and the clean-clone run at 5786621 at its eighth,
+# the last one allowed.
 RUNS_PER_TARGET = 8
 
 # A bracketing segment steeper than twice each of its neighbours holds a step.

@@ -91,10 +91,7 @@ class Macro:
             ".endc",
         ])
         text = spice.run(deck, self.folder, label, minutes=30)
-        used = spice.temperatures(text)
-        wanted = self.temp if temp is None else temp
-        if used != [wanted]:
-            raise BenchError(f"{label} ran at {used} C, not {wanted} C")
+        check_temperature(label, text, self.temp if temp is None else temp)
 
     def _check_supply(self, label, board, vdd):
         level = self.vdd if vdd is None else vdd
@@ -216,6 +213,13 @@ class Macro:
                              f"within {reach * 1e3:g} mV")
         inside = time >= hold
         return time[inside], ring[inside], vctl[inside]
+
+
+def check_temperature(label, text, wanted):
+    """Raise unless the ngspice log says that every analysis ran at the wanted temperature."""
+    used = spice.temperatures(text)
+    if used != [wanted]:
+        raise BenchError(f"{label} ran at {used} C, not {wanted} C")
 
 
 def active_netlist(netlist, folder):

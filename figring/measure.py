@@ -151,7 +151,7 @@ def window_frequency(time, value, top, start, stop, least_cycles=LEAST_CYCLES, h
     second = (cycles - middle) / (edges[-1] - edges[middle])
     if abs(first - second) > halves_mhz * 1e6:
         raise Unsettled(f"the halves of {start:g} to {stop:g} s differ by {abs(first - second) / 1e6:.3g} MHz, "
-                           f"more than {halves_mhz:g} MHz: not settled")
+                        f"more than {halves_mhz:g} MHz: not settled")
     return Window(frequency, first, second, cycles, edges[0], edges[-1])
 
 
