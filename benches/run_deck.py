@@ -5,8 +5,9 @@
 
 # signoff would run these decks on its own copy of the cells. This command runs
 # the same deck under $SIGNOFF_HEADER on the netlist less the array dummies,
-# whose four terminals share one net (spice.without_idle), and then reads the
-# figures as post.py does.
+# whose four terminals share one net (spice.without_idle), with the parallel
+# units merged where the header draws no mismatch (bench.active_netlist), and
+# then reads the figures as post.py does.
 
 import os
 import sys
@@ -46,7 +47,7 @@ def run(name):
         raise bench.BenchError(f"no deck bench named {name!r}")
     folder = Path(bench._need("SIGNOFF_DIR"))
     header = Path(bench._need("SIGNOFF_HEADER")).read_text()
-    netlist = bench.active_netlist(Path(bench._need("SIGNOFF_NETLIST")), folder)
+    netlist = bench.active_netlist(Path(bench._need("SIGNOFF_NETLIST")), folder, header)
     deck = assemble((BENCHES / f"{name}.sp").read_text(), header, netlist)
     text = spice.run(deck, folder, name, minutes=MINUTES[name])
 

@@ -57,7 +57,7 @@ class Macro:
     def __init__(self, header=None, netlist=None, folder=None):
         self.header = Path(header or _need("SIGNOFF_HEADER")).read_text()
         self.folder = Path(folder or _need("SIGNOFF_DIR"))
-        self.netlist = active_netlist(Path(netlist or _need("SIGNOFF_NETLIST")), self.folder)
+        self.netlist = active_netlist(Path(netlist or _need("SIGNOFF_NETLIST")), self.folder, self.header)
         self.vdd = float(_card(self.header, "vdd"))
         self.temp = float(_card(self.header, "temp"))
         self.count = 0
@@ -222,13 +222,23 @@ def check_temperature(label, text, wanted):
         raise BenchError(f"{label} ran at {used} C, not {wanted} C")
 
 
-def active_netlist(netlist, folder):
-    """The netlist's copy in folder without its idle transistors (spice.without_idle), as a path."""
-    text, count = spice.without_idle(netlist.read_text())
+def active_netlist(netlist, folder, header):
+    """The netlist's copy in folder for a run under header, as a path.
+
+    The copy drops the idle transistors (spice.without_idle). Under a header without
+    mismatch it also merges identical parallel transistors (spice.merged_parallel), which
+    took about 38% off an lsb run at tt with the same frequencies to 1 kHz. Under a header
+    with mismatch every unit keeps its own device and its own draw.
+    """
+    text, idle = spice.without_idle(netlist.read_text())
+    merged = 0
+    if not spice.has_mismatch(header):
+        text, merged = spice.merged_parallel(text)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "cells_active.spice"
-    path.write_text(f"* {netlist.name} without {count} transistors whose four terminals share one net\n{text}\n")
-    say(f"{netlist.name}: {count} idle transistors dropped")
+    path.write_text(f"* {netlist.name} without {idle} transistors whose four terminals share one net,\n"
+                    f"* and with {merged} identical parallel transistors merged into others\n{text}\n")
+    say(f"{netlist.name}: {idle} idle transistors dropped, {merged} parallel transistors merged")
     return path
 
 

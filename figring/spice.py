@@ -218,6 +218,47 @@ def without_idle(netlist):
     return "\n".join(kept), count
 
 
+def merged_parallel(netlist):
+    """(text, count): the netlist with each set of identical parallel transistors as one device of m = N.
+
+    Transistors of one subcircuit merge when they share model, drain, gate, source, bulk
+    and every parameter, as the array's units do. Their currents and charges then add
+    exactly, so a run without mismatch keeps every node's equations. A run with mismatch
+    must not use this, because each unit draws its own deviation. count is the number of
+    devices removed. A line with continuation lines, or with an m of its own, is kept as
+    it is.
+    """
+    lines = netlist.split("\n")
+    kept, groups, count = [], {}, 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        following = index + 1 < len(lines) and lines[index + 1].startswith("+")
+        if words and words[0].lower() in (".subckt", ".ends"):
+            groups = {}
+        mergeable = (len(words) >= 6 and words[0][0] in "Xx" and MOS_MODEL.match(words[5]) is not None
+                     and not following and all("=" in word for word in words[6:])
+                     and not any(word.lower().startswith("m=") for word in words[6:]))
+        if not mergeable:
+            kept.append(line)
+            continue
+        key = (tuple(net.lower() for net in words[1:5]), words[5].lower(),
+               tuple(sorted(word.lower() for word in words[6:])))
+        if key in groups:
+            kept[groups[key]][1] += 1
+            count += 1
+        else:
+            groups[key] = len(kept)
+            kept.append([line, 1])
+    text = [item if isinstance(item, str) else item[0] + (f" m={item[1]}" if item[1] > 1 else "")
+            for item in kept]
+    return "\n".join(text), count
+
+
+def has_mismatch(header):
+    """True when a corner header selects a model library with mismatch."""
+    return re.search(r"(?im)^\.lib\s+\S+\s+\S+_mismatch\s*$", header) is not None
+
+
 def temperatures(text):
     """The temperatures at which the log says that analyses ran."""
     return sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)})

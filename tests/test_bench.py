@@ -77,3 +77,30 @@ def test_power_run_stop_longer_than_the_top_stop_is_kept():
     fake = Fake(lambda vctl, stop: 0.0)
     macro(fake).run([bench.Setting(10, 1.1)], stop=80e-9, name="power")
     assert fake.calls == [([(10, 1.1)], 80e-9, bench.TOP_SETTLE)]
+
+
+# The run's copy of the netlist
+
+NETLIST = "\n".join([
+    ".subckt core VDD A B",
+    "X0 VDD VDD VDD VDD sg13_lv_pmos w=1u l=4u",
+    "X1 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+    "X2 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+    ".ends core",
+])
+
+
+def test_corner_run_merges_units_and_drops_dummies(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST)
+    path = bench.active_netlist(source, tmp_path / "run", ".lib /kit/cornerMOSlv.lib mos_tt\n")
+    devices = [line for line in path.read_text().split("\n") if line.startswith("X")]
+    assert devices == ["X1 A B VDD VDD sg13_lv_pmos w=1u l=4u m=2"]
+
+
+def test_mismatch_run_keeps_every_unit(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(NETLIST)
+    path = bench.active_netlist(source, tmp_path / "run", ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n")
+    devices = [line for line in path.read_text().split("\n") if line.startswith("X")]
+    assert devices == ["X1 A B VDD VDD sg13_lv_pmos w=1u l=4u", "X2 A B VDD VDD sg13_lv_pmos w=1u l=4u"]

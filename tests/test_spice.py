@@ -134,3 +134,60 @@ def test_idle_transistors_are_dropped_and_others_kept():
 def test_netlist_without_idle_transistors_is_unchanged():
     netlist = "X1 A B C D sg13_lv_nmos w=1u\n+ l=1u\nX2 D C B A sg13_hv_pmos w=2u"
     assert spice.without_idle(netlist) == (netlist, 0)
+
+
+# Identical parallel transistors of a run without mismatch
+
+def test_identical_parallel_transistors_merge_into_one_device():
+    netlist = "\n".join([
+        ".subckt core VDD VSS A B",
+        "X1 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+        "X2 A B VDD VDD sg13_lv_pmos l=4u w=1u",
+        "X3 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+        "X4 A B VDD VDD sg13_lv_pmos w=2u l=4u",
+        "X5 VDD B A VDD sg13_lv_pmos w=1u l=4u",
+        "X6 A B VDD VDD sg13_lv_nmos w=1u l=4u",
+        "X7 A B VDD VDD sg13_lv_pmos w=1u l=4u m=2",
+        "X8 A B VDD VDD rppd w=1u l=4u",
+        "X9 A B VDD VDD rppd w=1u l=4u",
+        ".ends core",
+        ".subckt other A B VDD",
+        "X1 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+        ".ends other",
+    ])
+    text, count = spice.merged_parallel(netlist)
+    assert count == 2
+    assert text.split("\n") == [
+        ".subckt core VDD VSS A B",
+        "X1 A B VDD VDD sg13_lv_pmos w=1u l=4u m=3",
+        "X4 A B VDD VDD sg13_lv_pmos w=2u l=4u",
+        "X5 VDD B A VDD sg13_lv_pmos w=1u l=4u",
+        "X6 A B VDD VDD sg13_lv_nmos w=1u l=4u",
+        "X7 A B VDD VDD sg13_lv_pmos w=1u l=4u m=2",
+        "X8 A B VDD VDD rppd w=1u l=4u",
+        "X9 A B VDD VDD rppd w=1u l=4u",
+        ".ends core",
+        ".subckt other A B VDD",
+        "X1 A B VDD VDD sg13_lv_pmos w=1u l=4u",
+        ".ends other",
+    ]
+
+
+def test_devices_with_continuations_or_comments_are_kept_apart():
+    netlist = "\n".join([
+        "X1 A B C D sg13_lv_nmos w=1u",
+        "+ l=1u",
+        "X2 A B C D sg13_lv_nmos w=1u",
+        "+ l=1u",
+        "X3 A B C D sg13_lv_nmos w=1u l=1u $ unit",
+        "X4 A B C D sg13_lv_nmos w=1u l=1u $ unit",
+    ])
+    assert spice.merged_parallel(netlist) == (netlist, 0)
+
+
+def test_mismatch_headers_are_told_from_corner_headers():
+    corner = ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+    sample = ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+    assert not spice.has_mismatch(corner)
+    assert spice.has_mismatch(sample)
+    assert spice.has_mismatch(".LIB /kit/cornerMOSlv.lib MOS_SS_MISMATCH")
