@@ -26,7 +26,8 @@
 * extrapolated, each the mean over the end of its run, since the last sample
 * carries the ring's ripple and the last code's rail alone sits one step low.
 * The other nodes start at the last code's means. Codes 1 and 0 run once
-* first to find their own values.
+* first to find their own values. Each code's own means go to the log as a
+* state line, from which run_deck.py starts a code again (lsb_again.sp).
 .control
 set runstop = 10n
 set meanfrom = 7n
@@ -74,6 +75,7 @@ while index < 64
   meas tran ringnow  avg v(xdut.ring)           from=$meanfrom to=$runstop
   meas tran platenow avg v(xdut.xdriver.plate)  from=$meanfrom to=$runstop
   meas tran gatenow  avg v(xdut.xdriver.gate1)  from=$meanfrom to=$runstop
+  echo lsb state $&index $&railnow $&ringnow $&platenow $&gatenow
   set ringnext  = "$&ringnow"
   set platenext = "$&platenow"
   set gatenext  = "$&gatenow"

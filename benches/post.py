@@ -17,6 +17,7 @@ from figring.bench import figure, main  # noqa: E402
 SETTLE         = 10e-9
 FAST_START     = 62e-9
 LSB_SETTLE     = 6e-9
+LSB_AGAIN      = 10e-9
 SLOW_START     = 30e-9
 SLOW_CYCLES    = 10
 FINAL_START    = 150e-9
@@ -55,15 +56,38 @@ def range_():
     figure("f_highest_ghz", high.ghz)
 
 
-def lsb():
-    frequencies = []
+def lsb_unsettled():
+    """The codes whose lsb window from LSB_SETTLE fails the halves check."""
+    codes = []
     for code in range(64):
         time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
-        frequencies.append(measure.rail_window(time, ring, LSB_SETTLE, time[-1]).frequency)
+        try:
+            measure.rail_window(time, ring, LSB_SETTLE, time[-1])
+        except measure.Unsettled:
+            codes.append(code)
+    return codes
+
+
+def lsb_frequency(code):
+    """(Hz, again): a code's frequency, from its longer run (lsb_again.sp) where its first window is unsettled."""
+    time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
+    try:
+        return measure.rail_window(time, ring, LSB_SETTLE, time[-1]).frequency, False
+    except measure.Unsettled:
+        again = folder() / f"lsb_again_{code}"
+        if not again.exists():
+            raise
+    time, ring = measure.read_wrdata(again)
+    return measure.rail_window(time, ring, LSB_AGAIN, time[-1]).frequency, True
+
+
+def lsb():
+    frequencies, again = zip(*(lsb_frequency(code) for code in range(64)))
     steps = np.diff(frequencies) / 1e6
     for code, frequency in enumerate(frequencies):
         step = f", step from code {code - 1} {steps[code - 1]:+.3f} MHz" if code else ""
-        print(f"code {code}: {frequency / 1e9:.5f} GHz{step}")
+        longer = f", from {LSB_AGAIN * 1e9:g} ns of a longer run" if again[code] else ""
+        print(f"code {code}: {frequency / 1e9:.5f} GHz{step}{longer}")
     figure("step_max_mhz", steps.max())
     figure("step_min_mhz", steps.min())
     figure("f_code0_ghz", frequencies[0] / 1e9)

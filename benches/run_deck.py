@@ -42,6 +42,42 @@ def assemble(deck, header, netlist):
     return "\n".join([*lines[:ends[0]], header.rstrip("\n"), *lines[ends[0]:]])
 
 
+def lsb_states(text):
+    """{code: (rail, ring, plate, gate)} from the lsb log's state lines, each code once."""
+    states = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if words[:2] != ["lsb", "state"]:
+            continue
+        if len(words) != 7:
+            raise bench.BenchError(f"the lsb state line {line.strip()!r} does not hold a code and four means")
+        code = int(float(words[2]))
+        if code in states:
+            raise bench.BenchError(f"the lsb log gives code {code}'s state twice")
+        states[code] = tuple(float(word) for word in words[3:])
+    return states
+
+
+def lsb_again(text, header, netlist, folder):
+    """Run each code whose lsb window is unsettled again, from its own logged means (lsb_again.sp)."""
+    codes = post.lsb_unsettled()
+    if not codes:
+        return
+    states = lsb_states(text)
+    deck = (BENCHES / "lsb_again.sp").read_text()
+    temp = float(bench._card(header, "temp"))
+    for code in codes:
+        if code not in states:
+            raise bench.BenchError(f"the lsb log gives no state for code {code}")
+        rail, ring, plate, gate = states[code]
+        setting = (f"{header.rstrip()}\n.param code={code} railic={rail:.6g} ringic={ring:.6g} "
+                   f"plateic={plate:.6g} gateic={gate:.6g}\n")
+        bench.say(f"lsb code {code} unsettled from {post.LSB_SETTLE * 1e9:g} ns: runs again")
+        again = spice.run(assemble(deck, setting, netlist), folder, "lsb_again", minutes=MINUTES["lsb"])
+        bench.check_temperature(f"lsb code {code} again", again, temp)
+        (folder / "lsb_again").replace(folder / f"lsb_again_{code}")
+
+
 def run(name):
     if name not in post.BENCHES or name not in MINUTES:
         raise bench.BenchError(f"no deck bench named {name!r}")
@@ -52,6 +88,8 @@ def run(name):
     text = spice.run(deck, folder, name, minutes=MINUTES[name])
 
     bench.check_temperature(name, text, float(bench._card(header, "temp")))
+    if name == "lsb":
+        lsb_again(text, header, netlist, folder)
     post.BENCHES[name]()
 
 

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import math
+import re
 import runpy
 from pathlib import Path
 
@@ -76,6 +77,22 @@ def test_lsb_lagged_staircase_is_refused(post, tmp_path):
     staircase(tmp_path, ghz, lag=3.0e-9)
     with pytest.raises(measure.MeasureError, match="halves"):
         post["lsb"]()
+
+
+def test_lsb_unsettled_code_is_read_from_its_longer_run(post, tmp_path, capsys):
+    ghz = [3.0 + 0.035 * code for code in range(64)]
+    staircase(tmp_path, ghz)
+    time, ring = waveform(lambda t: 1e9 * (ghz[30] - 0.06 * np.exp(-t / 3e-9)), 10e-9)
+    write(tmp_path / "lsb_30", time, ring)
+    assert post["lsb_unsettled"]() == [30]
+    with pytest.raises(measure.Unsettled):
+        post["lsb"]()
+    time, ring = waveform(lambda t: 1e9 * (ghz[30] - 0.06 * np.exp(-t / 3e-9)), 16e-9)
+    write(tmp_path / "lsb_again_30", time, ring)
+    post["lsb"]()
+    out = capsys.readouterr().out
+    assert re.search(r"code 30: 4\.0\d+ GHz, step from code 29 \+\d+\.\d+ MHz, from 10 ns of a longer run", out)
+    assert figures(out)["step_max_mhz"] == pytest.approx(35.0, abs=1.5)
 
 
 def test_lsb_missing_code_fails(post, tmp_path):

@@ -49,7 +49,7 @@ def test_deck_without_an_end_is_refused(run_deck):
         run_deck["assemble"]("* title\n.include macro.spice\n", ".temp 25\n", Path("cells.spice"))
 
 
-@pytest.mark.parametrize("name", ["lsb", "startup", "range"])
+@pytest.mark.parametrize("name", ["lsb", "lsb_again", "startup", "range"])
 def test_each_listed_deck_has_its_one_include(run_deck, name):
     deck = (BENCHES / f"{name}.sp").read_text()
     assert run_deck["assemble"](deck, ".temp 25\n", Path("cells.spice")).count(".include") == 2
@@ -58,3 +58,22 @@ def test_each_listed_deck_has_its_one_include(run_deck, name):
 def test_unknown_bench_is_refused(run_deck, monkeypatch, tmp_path):
     with pytest.raises(bench.BenchError, match="no deck bench named 'osc2'"):
         run_deck["run"]("osc2")
+
+
+# lsb codes run again
+
+def test_lsb_state_lines_give_each_code_its_means(run_deck):
+    text = "noise\nlsb state 0 0.91 0.45 0.66 0.61\nrailnow = 0.9\nlsb state 1.0 0.92 0.46 0.67 0.62\n"
+    assert run_deck["lsb_states"](text) == {0: (0.91, 0.45, 0.66, 0.61), 1: (0.92, 0.46, 0.67, 0.62)}
+
+
+@pytest.mark.parametrize("text, message", [("lsb state 3 0.9 0.4 0.6\n", "four means"),
+                                           ("lsb state 3 0.9 0.4 0.6 0.6\nlsb state 3 0.9 0.4 0.6 0.6\n", "twice")])
+def test_short_or_repeated_lsb_state_is_refused(run_deck, text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        run_deck["lsb_states"](text)
+
+
+def test_lsb_deck_logs_a_state_line_for_each_code():
+    deck = (BENCHES / "lsb.sp").read_text()
+    assert "  echo lsb state $&index $&railnow $&ringnow $&platenow $&gatenow" in deck.split("\n")
