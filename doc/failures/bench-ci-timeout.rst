@@ -24,3 +24,9 @@ The startup bench also runs 200 ns in place of 300 ns and reads its final freque
 The clean-clone run at 5786621, with these changes, took 97 minutes (5828 s) on 8 cores, 85 of them in the macro's spec check and 10 in the planted faults.
 Its benches took 586 CPU minutes with all 8 cores busy: lsb 230, band 174, trimmed 125, startup 24 and pushing 17.
 The longer windows at the top of V_CTL and the reruns of unsettled settings added to it, so the run is still over the 80-minute line, and that stays listed.
+
+Second fix: runs without mismatch merge identical parallel transistors.
+The core's DAC units, header fingers and ring devices sit in groups that share model, size and all four nets, 117 devices in all after the dummies go.
+In a run at a corner without mismatch each group becomes one device with m equal to its count, whose currents and charges add exactly (spice.merged_parallel).
+A lab run of six lsb codes at tt ran in 60.7 s against 98.2 s, with the same frequencies to 1 kHz.
+A run with mismatch keeps every unit, because each unit draws its own deviation, so the lsb samples at tt gain nothing from it.
