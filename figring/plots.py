@@ -35,7 +35,7 @@ def _log(runs, bench, name):
 
 def lsb_curves(runs):
     curves = {}
-    for corner, text in _log(runs, "lsb", "post.log").items():
+    for corner, text in _log(runs, "lsb", "command.log").items():
         found = re.findall(r"(?m)^code (\d+): (\S+) GHz", text)
         if len(found) == 64:
             curves[corner] = [float(ghz) for _, ghz in found]
