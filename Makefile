@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch plots layout layout-plot clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch standby-split plots layout layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -53,6 +53,11 @@ crossings:
 
 drain-mismatch:
 	$(PYTHON) benches/drain_mismatch.py --corner ss_cold --set temp=105 vdd=1.26 --draws 30
+
+standby-split:
+	for corner in tt ss_cold ff_hot; do \
+	  $(PYTHON) -m figring.spice benches/blocks/standby_split.sp --corner $$corner; \
+	done
 
 band-mismatch: layout
 	signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 5 --out build/crossings/band_mismatch
