@@ -12,7 +12,7 @@ figring crossing runs
 Before the corners count as closed, each block's shortest bench runs once outside CI at the
 crossings of process, temperature, supply and passives that the specification's ranges allow.
 This record gives those runs. They were made on 2026-12-23 and 2026-12-24, one ngspice thread
-a run and at most three runs at a time, six in the mismatch run of section 7. The runs are records and not sign-off. No ``signoff run`` and no
+a run and at most three runs at a time, five in the mismatch run of section 7. The runs are records and not sign-off. No ``signoff run`` and no
 ``.ci/run`` was made for them, and the lsb, startup, trimmed, pushing, osc and standby benches were not
 run at any crossing.
 
@@ -455,66 +455,138 @@ the current.
 6. Whole-macro band run
 -----------------------
 
-The band bench ran once at ss_bcs and ff_wcs on 2026-12-23 from 08:40 UTC, on two cores:
+The band bench ran at ss_bcs and ff_wcs at the band rows' four points of temperature and
+supply on 2026-12-24 from 23:22 UTC, on three cores, on the cells of commit 79a9691 with the
+top-end pull:
 
 .. code-block:: none
 
-   signoff sim signoff/crossings/figring.toml band --corner ss_bcs,ff_wcs -j 2 --out build/crossings2/band_crossed
+   signoff sim signoff/crossings/figring.toml band --corner ss_bcs,ff_wcs --at temp=-40,105 --at vdd=1.14,1.26 --samples 0 -j 3 --out build/crossings/band_points
 
 Each run trims at 25 C and 1.2 V with V_CTL at 0.8 V and then runs the trimmed code at the
-crossing's own supply and temperature. The crossing configuration has no rows, so each
-crossing ran at that one point and not over the band rows' four points of temperature and
-supply. The figures are given below against the limits of the band rows.
+point's supply and temperature. The table gives the end points against the limits of the band
+rows and the largest local gains of the ramp in GHz/V, inside 3.6 to 4.4 GHz (at most 10) and
+elsewhere (at most 50).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - Point
      - Trim code
-     - trim_outside_span
      - V_CTL 0.5 V
      - At most 3.75 GHz
-     - V_CTL 0.9 V
      - V_CTL 1.1 V
      - At least 4.25 GHz
+     - Gain in band
+     - Gain outside
    * - ss_bcs
+     - -40 C, 1.14 V
      - 50
-     - 0
-     - 3.130 GHz
+     - 3.131 GHz
      - met
-     - 3.990 GHz
-     - 5.257 GHz
+     - 5.025 GHz
      - met
+     - 76.90 at 1.095 V
+     - 2.53
+   * - ss_bcs
+     - -40 C, 1.26 V
+     - 50
+     - 3.357 GHz
+     - met
+     - 5.012 GHz
+     - met
+     - 3.28
+     - 3.08
+   * - ss_bcs
+     - 105 C, 1.14 V
+     - 50
+     - 3.513 GHz
+     - met
+     - 4.184 GHz
+     - missed
+     - 6.21
+     - 1.13
+   * - ss_bcs
+     - 105 C, 1.26 V
+     - 50
+     - 3.737 GHz
+     - met
+     - 4.528 GHz
+     - met
+     - 1.50
+     - 1.62
    * - ff_wcs
-     - 7
-     - 0
-     - 3.129 GHz
+     - -40 C, 1.14 V
+     - 6
+     - 2.652 GHz
      - met
-     - 4.127 GHz
-     - 9.490 GHz
+     - 8.050 GHz
      - met
+     - 5.15
+     - 145.44 at 1.055 V
+   * - ff_wcs
+     - -40 C, 1.26 V
+     - 6
+     - 2.775 GHz
+     - met
+     - 7.506 GHz
+     - met
+     - 5.71
+     - 5.81
+   * - ff_wcs
+     - 105 C, 1.14 V
+     - 6
+     - 3.082 GHz
+     - met
+     - 7.572 GHz
+     - met
+     - 18.41 at 1.047 V
+     - 83.14 at 1.082 V
+   * - ff_wcs
+     - 105 C, 1.26 V
+     - 6
+     - 3.189 GHz
+     - met
+     - 5.330 GHz
+     - met
+     - 2.73
+     - 10.43
 
-4.0 GHz lies inside the trim span at both crossings. Code 50 gave 3.996 GHz at ss_bcs and
-code 7 gave 4.002 GHz at ff_wcs, at 25 C and 1.2 V. Code 63 at ss_bcs gave 4.264 GHz, above
-the plan's 4.15 GHz. Code 0 at ff_wcs gave 3.739 GHz, above the plan's 3.7 GHz, so the trim
-reach of the plan is missed at that crossing by 39 MHz while the trim itself still lands.
+band_high is missed at ss_bcs, 105 C, 1.14 V. There the ramp rises smoothly at 0.6 to 1.1 GHz/V
+up to 4.002 GHz at V_CTL 1.05 V, and the top-end pull does not engage inside the range. A DC lab
+deck of the bias generator and core (ideal DAC current of 29 uA, V_CTL swept from 0.8 to 1.1 V,
+ss at 105 C and 1.14 V) shows why. With typical passives the pull's copy node PCOPY reaches
+0.353 V at 1.1 V and the header gate VBP falls from 0.627 to 0.366 V. With bcs passives PCOPY
+reaches only 0.145 V and VBP falls to 0.610 V. Two currents of the pull are set by rhigh
+resistors against transistor currents: the resistor from VDD into the pair's tail, which
+takes its share from the ISUM copy, and the bleeder on PCOPY, which holds the pull off below
+about 1 uA. rhigh's sheet resistance is 25% lower at bcs (1020 against 1360 ohm), so both
+offsets grow by a third and the knee moves up by about 0.1 V. At wcs they shrink, and the
+pull engages earlier, which the gains above the band at ff_wcs, -40 C, 1.14 V show.
+
+The gain figures at 1.14 V miss the project's rows as they do at the locked corners
+(``doc/failures/bias-pull-gain.rst``). An earlier run of the comparator design on 2026-12-23 ran
+one point at each crossing, and its figures no longer apply.
 
 7. Band run in mismatch samples
 -------------------------------
 
 Finding F3 of the third design review asks for the band bench at ss, 105 C, 1.14 and 1.26 V in
-ten mismatch samples. It ran on 2026-12-24 on the cells with the enlarged drain reference copies
-and sinks (16u/2u) and the reference detector, with the driver and the top-end pull of commit
-8cb1aeb. The sinks were later cut to 8u/1u (``doc/failures/bench-lsb-ff-hot-drift.rst``), and
-this run has not been repeated on them:
+ten mismatch samples. It ran on 2026-12-24 from 22:49 UTC, on five cores, on the cells of
+commit 7a6ef64, whose drain reference has the 8u/1u sinks, the reference detector, the driver
+and the top-end pull:
 
 .. code-block:: none
 
-   signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 6
+   make band-mismatch
 
+The target runs
+``signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 5``.
 The corner ss_mismatch is the ss process with typical passives and the kit's mismatch models.
-Each sample trims at 25 C and 1.2 V and then runs its code at 105 C and the supply of the row.
-The table below gives the spread of the ten samples against the limits of the band rows.
+Each sample trims at 25 C and 1.2 V and then runs its code at 105 C and the supply of the row,
+with every unit of the core keeping its own device and draw. The table below gives the spread
+of the ten samples against the limits of the band rows.
 
 .. list-table::
    :header-rows: 1
@@ -526,28 +598,24 @@ The table below gives the spread of the ten samples against the limits of the ba
      - V_CTL 1.1 V
      - At least 4.25 GHz
    * - 1.14 V
-     - 45 to 54
-     - 3.440 to 3.536 GHz
+     - 44 to 58
+     - 3.466 to 3.559 GHz
      - met in 10 of 10
-     - 4.708 to 4.916 GHz
+     - 4.626 to 4.935 GHz
      - met in 10 of 10
    * - 1.26 V
-     - 45 to 54
-     - 3.653 to 3.773 GHz
-     - met in 6 of 10
-     - 4.542 to 4.627 GHz
+     - 44 to 58
+     - 3.674 to 3.789 GHz
+     - met in 7 of 10
+     - 4.530 to 4.645 GHz
      - met in 10 of 10
 
-At 1.26 V the frequency at V_CTL 0.5 V rises with the trim code. Samples 3, 7, 9 and 10
-(codes 51, 54, 51 and 53) gave 3.755, 3.773, 3.753 and 3.761 GHz, so band_low_mismatch is
-missed there and stays listed in ``signoff/pending``.
-
-The bench printed a negative smallest gain at V_CTL 0.505 V in samples 4 and 6 at 1.14 V and
-sample 6 at 1.26 V (-2.97, -1.88 and -5.52 GHz/V). Each of those ramps started halfway up a
-rise of the ring, and the tuning curve took that first sample as a trough, which read the
-first point up to 45 MHz high. ``figring/tuning.py`` now drops a turning point on either end
-of the record, and the stored ramps of all twenty runs, read again with it, give a smallest
-gain of 0.30 to 0.42 GHz/V, each at 0.505 V. The bench itself was not run again.
+At 1.26 V the frequency at V_CTL 0.5 V rises with the trim code. Samples 3, 6 and 8 (codes 51,
+55 and 58) gave 3.754, 3.789 and 3.785 GHz, so band_low_mismatch is missed there and stays
+listed in ``signoff/pending``. The smallest local gain was 0.27 to 0.41 GHz/V in every sample,
+each at V_CTL 0.505 V. The earlier run of this bench, on the 16u/2u sinks, missed band_low in 4
+of 10 samples with codes 45 to 54 and a worst figure of 3.773 GHz. The trim codes now spread
+wider, 44 to 58, and the samples at the top of that spread carry the misses.
 
 8. Misses
 ---------
@@ -561,6 +629,7 @@ The points below are open.
   ff_hot_low (-4 mV), with ISUM pinned at 0.6 V and code 63.
 - The whole-macro range_high figure at ss_hot, 5.102 GHz, is 1.7 MHz above its limit.
 - Code 0 at ff_wcs, 25 C and 1.2 V gives 3.739 GHz, over the plan's 3.7 GHz.
-- The band figures cover one point at each of ss_bcs and ff_wcs, not the band rows' four.
-- band_low is missed in 4 of 10 mismatch samples at ss, 105 C, 1.26 V (section 7), the worst
-  at 3.773 GHz.
+- band_high is missed at ss_bcs, 105 C, 1.14 V (4.184 GHz against at least 4.25 GHz), where
+  the top-end pull does not engage below V_CTL 1.1 V (section 6).
+- band_low is missed in 3 of 10 mismatch samples at ss, 105 C, 1.26 V (section 7), the worst
+  at 3.789 GHz.
