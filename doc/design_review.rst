@@ -311,10 +311,11 @@ and the run that covers each.
        7.59% to 4.79% (one sigma). Sinks of 16u/2u gave 3.80%, but they slowed the drain
        reference's loop until the lsb bench at ff_hot failed its halves check
        (``doc/failures/bench-lsb-ff-hot-drift.rst``).
-     - ``make drain-mismatch``, and the band bench in ten mismatch samples at ss, 105 C,
-       1.14 and 1.26 V with the 16u/2u sinks, recorded in ``doc/crossings.rst`` section 7.
-       band_low missed in 4 of the 10 samples at 1.26 V (worst 3.773 GHz). That run was not
-       repeated with the 8u/1u sinks, and it stays listed.
+     - ``make drain-mismatch``, and ``make band-mismatch``, the band bench in ten mismatch
+       samples at ss, 105 C, 1.14 and 1.26 V with the 8u/1u sinks, recorded in
+       ``doc/crossings.rst`` section 7. band_low missed in 3 of the 10 samples at 1.26 V
+       (worst 3.789 GHz, codes 51 to 58), and band_high and both rows at 1.14 V were met in
+       all ten. The miss stays listed.
    * - F4
      - With IREF open and EN high the bias loop starts without the reference and the ring
        runs untrimmed, near 1.08 GHz at tt, code 32 and V_CTL 0.8 V.
@@ -342,7 +343,10 @@ and the run that covers each.
        the longest benches are listed first. Every bench drops the extracted core's 52 idle
        dummies before its run (about 30% of a run), and the startup bench runs 200 ns. The
        lsb runs keep 10 ns a code, because shorter runs left ff_hot's middle codes over the
-       1 MHz halves check and ss_cold's slowest codes under eight cycles.
+       1 MHz halves check and ss_cold's slowest codes under eight cycles. A run without
+       mismatch merges identical parallel transistors into one device of m = N (38% off an
+       lsb run at tt, same frequencies to 1 kHz), and an lsb code whose window fails the
+       halves check runs again for 16 ns and is read from 10 ns.
      - The clean-clone run at 5786621 took 97 minutes, still over the line, with the longer
        windows at the top of V_CTL and the reruns of unsettled settings. It stays listed.
 
