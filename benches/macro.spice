@@ -7,7 +7,11 @@
 .include antenna.spice
 
 * solver
-.option method=gear reltol=1e-4
+* Keep 1 Tohm from every node to ground (rshunt), 1.3 pA at most. Without it
+* an operating point at ss_cold, -40 C, 1.26 V and V_CTL 0.5 V failed gmin
+* and source stepping on the netlist with merged units, and the transient
+* operating point that ngspice falls back to ran for over 24 minutes.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 * settings
 .param vctl=0.8 code=32 held=0 ten=10n
