@@ -201,12 +201,12 @@ that the row is not judged at that corner.
      - at most 60 MHz
      - 36.0 MHz
      - 29.7 MHz
-     - not measured (43.5 MHz read without the halves check)
+     - 43.5 MHz
    * - Smallest step between codes
      - at least 0 MHz
-     - 21.9 MHz
+     - 22.1 MHz
      - 13.1 MHz
-     - not measured (28.6 MHz read without the halves check)
+     - 28.6 MHz
    * - Output power across the band
      - -24 to -14.3 dBm
      - -18.81 to -18.67 dBm
@@ -224,9 +224,9 @@ that the row is not judged at that corner.
      - 12.4 dB
    * - Enable to 1% of final frequency, V_CTL 0.5 and 1.1 V
      - at most 100 ns
-     - 19.3 and 69.8 ns
-     - 25.0 and 31.9 ns
-     - 19.4 and 64.3 ns
+     - 19.3 and 69.2 ns
+     - 25.0 and 31.2 ns
+     - 19.6 and 64.3 ns
    * - DC power at 4.25 GHz
      - at most 1.2 mW (tt)
      - 1.045 mW
@@ -244,19 +244,20 @@ that the row is not judged at that corner.
      - 67.7 uA
 
 The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
-corner's process. At ff_hot the lsb run failed its 1 MHz halves check at codes 25 to 31, so the
-step rows give no figure there (``doc/failures/bench-lsb-ff-hot-drift.rst``). In ten mismatch
-samples at tt, the lsb runs gave largest steps of 34.6 to 37.6 MHz and smallest steps of 20.8 to
-23.0 MHz. At the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff,
+corner's process. At ff_hot the lsb run read codes 25 to 31 from a second run of 16 ns from
+10 ns, because their window from 6 ns failed the 1 MHz halves check
+(``doc/failures/bench-lsb-ff-hot-drift.rst``). In ten mismatch samples at tt, the lsb runs gave
+largest steps of 34.6 to 37.6 MHz and smallest steps of 20.9 to 23.0 MHz. At the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff,
 -40 C, 1.26 V and -22.14 to -21.71 dBm at ss, 105 C, 1.14 V. With IREF open the ring's swing
 stayed under 1e-5 mV at every locked corner (bench noref).
 
 4.1 Plots
 ~~~~~~~~~
 
-The plots below were drawn by ``figring/plots.py`` from the logs of earlier clean-clone runs, the lsb plot from the run at 8e40ff4 and the tuning plot from the run at 08c80da, before the
-top-end pull. They have not been redrawn from the run at 5786621, whose lsb figures now sit in
-each run's command log, where ``figring/plots.py`` does not yet read them.
+The plots below were drawn by ``figring/plots.py`` from the logs of the clean-clone run at
+2563ce6 named in the README. The tuning plot is the trimmed bench's sweep of V_CTL with the
+trimmed code at each corner's own temperature and supply, and the lsb plot gives the frequency
+at V_CTL 0.8 V against the code at each corner.
 
 .. image:: plots/tuning.png
    :width: 60%
@@ -283,18 +284,22 @@ The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
 - The model, its agreement row and the phase-noise estimate are not built.
-- The lsb rows are not measured at ff_hot, where the window of codes 25 to 31 still drifts by up
-  to 1.62 MHz (``doc/failures/bench-lsb-ff-hot-drift.rst``).
 - The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
-  to 54.3 GHz/V at ff, 105 C, and 50 GHz/V above the band, up to 209.2 GHz/V at ff, -40 C, from
+  to 54.3 GHz/V at ff, 105 C, and 50 GHz/V above the band, up to 207.7 GHz/V at ff, -40 C, from
   the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp reads the pull
   late, so these figures are low near the top of V_CTL.
 - Standby current is 59.4 to 67.7 uA against the 60 uA design budget, because the DAC and the
   floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).
+  The standby split deck (``make standby-split``, schematic) gives about 50 uA to the core's
+  units and the reference diode, 8.5 to 9.8 uA to the bias generator's floor, and up to 5.7 uA
+  to the driver at ff_hot.
 - Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.94 GHz/V)
   and ff_hot (1.38 GHz/V).
 
 The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
 at low supply, slow and cold at high supply, passives against transistors) are recorded in
-``doc/crossings.rst``. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are drawn by
+``doc/crossings.rst``. Two of them miss a band row outside CI. At ss with bcs passives, 105 C
+and 1.14 V, the trimmed part reaches 4.184 GHz at V_CTL 1.1 V against 4.25 GHz, because the
+top-end pull's resistor-set offsets hold it off there. In ten mismatch samples at ss, 105 C and
+1.26 V, three trimmed samples give 3.754 to 3.789 GHz at V_CTL 0.5 V against 3.75 GHz. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are drawn by
 ``figring/plots.py`` from the logs of the CI run named in the README.

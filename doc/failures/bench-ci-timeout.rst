@@ -30,3 +30,8 @@ The core's DAC units, header fingers and ring devices sit in groups that share m
 In a run at a corner without mismatch each group becomes one device with m equal to its count, whose currents and charges add exactly (spice.merged_parallel).
 A lab run of six lsb codes at tt ran in 60.7 s against 98.2 s, with the same frequencies to 1 kHz.
 A run with mismatch keeps every unit, because each unit draws its own deviation, so the lsb samples at tt gain nothing from it.
+
+The clean-clone run at 2563ce6, with the merged units, the lsb reruns and the shunt option of ``doc/failures/bench-merged-op.rst``, took 65 minutes (3919 s) on 8 cores, 61 of them in the macro's spec check and 3 in the planted faults.
+Its benches took 445 CPU minutes: lsb 225, band 110, trimmed 73, startup 16 and pushing 9.
+The lsb runs in the ten mismatch samples took 16 to 20 minutes each, since they keep every unit, against 9 to 18 minutes at the three corners.
+The run is within the 80-minute line, and the plan's 8 CPU minutes for an lsb run stay missed and listed.

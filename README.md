@@ -36,7 +36,7 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-24 at commit 5786621, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's spec check ended open, with every miss on the pending list. The macro's run still ended `SIGNOFF FAIL`, because the planted detector fault's noref run at ss_cold did not finish within its 10 minutes, so the fault caught nothing there. At tt and ff_hot the faulted copy's ring swung 708 and 579 mV against the row's 50 mV. The noref deck now keeps 1 Tohm from every node to ground. With that option added to the CI run's faulted decks, lab runs finished in under 2 minutes with 987, 806 and 644 mV of swing at ss_cold, tt and ff_hot, and `signoff sim` of the noref bench on the product met the row at all three corners (at most 8.4e-6 mV). The whole `signoff run` has not run again on this change, so the fault's catch at all three corners in one sign-off run is not shown yet. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 at commit 2563ce6, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF OPEN`: its spec check is open with every miss on the pending list, and both planted faults were caught. The detector fault gave 643.8 to 986.8 mV of ring swing with IREF open against the noref row's 50 mV, at all three corners, and the swapped pull inputs gave 5.047 GHz at ss_cold against range_high's 5.1 GHz. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
 
 The table gives each row of the specification with its worst figure from that run.
 
@@ -48,15 +48,15 @@ The table gives each row of the specification with its worst figure from that ru
 | band_low | at most 3.75 GHz | 3.699 GHz | ss, 105 C, 1.26 V, code 50 | met |
 | band_high | at least 4.25 GHz | 4.632 GHz | ff, 105 C, 1.26 V, code 8 | met |
 | trim_centre | 3.975 to 4.025 GHz | 3.995 GHz (code 26) | tt | met |
-| lsb_step | at most 60 MHz | 36.0 MHz at tt, 29.7 MHz at ss_cold | tt | not measured at ff_hot |
-| lsb_monotonic | at least 0 MHz | 21.9 MHz at tt, 13.1 MHz at ss_cold | ss_cold | not measured at ff_hot |
+| lsb_step | at most 60 MHz | 43.5 MHz | ff_hot | met |
+| lsb_monotonic | at least 0 MHz | 13.1 MHz | ss_cold | met |
 | lsb_step_mismatch | at most 60 MHz | 37.6 MHz | tt, sample 1 | met |
-| lsb_monotonic_mismatch | at least 0 MHz | 20.8 MHz | tt, sample 2 | met |
+| lsb_monotonic_mismatch | at least 0 MHz | 20.9 MHz | tt, sample 10 | met |
 | pout_min | at least -24 dBm | -21.42 dBm | ss_cold | met |
 | pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met |
 | h2_rejection | at least 8 dB | 24.9 dB | ss_cold | met |
 | h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met |
-| settle | at most 100 ns | 69.8 ns | tt, V_CTL 1.1 V | met |
+| settle | at most 100 ns | 69.2 ns | tt, V_CTL 1.1 V | met |
 | dc_power | at most 1.2 mW | 1.045 mW | tt | met |
 | model_agreement | at most 3% | | | not built |
 | phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
@@ -71,28 +71,28 @@ The project's own rows from the same run follow.
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | tuning_gain_band | at most 10 GHz/V | 54.3 GHz/V | ff, 105 C, 1.14 V | missed at 4 of 12 band points |
-| tuning_gain_outside | at most 50 GHz/V | 209.2 GHz/V | ff, -40 C, 1.14 V | missed at 4 of 12 band points |
+| tuning_gain_outside | at most 50 GHz/V | 207.7 GHz/V | ff, -40 C, 1.14 V | missed at 4 of 12 band points |
 | tuning_monotonic | at least 0 GHz/V | 0.31 GHz/V | ss, 105 C, 1.14 V | met |
 | standby_current (design budget) | at most 60 uA | 67.7 uA | ff_hot | missed at ff_hot and tt (60.6 uA) |
-| noref_swing | at most 50 mV | 8.3e-6 mV | ff_hot | met |
+| noref_swing | at most 50 mV | 8.4e-6 mV | ff_hot | met |
 
-At ff_hot the lsb run failed the 1 MHz halves check at codes 25 to 31 (up to 1.62 MHz), so lsb_step and lsb_monotonic gave no figure there. Read from the same files without the check, the steps at ff_hot lie between 28.6 and 43.5 MHz and all rise. The band bench's ramp reads the top-end pull late near the top of V_CTL, so its gain figures there are low; this is listed as bench-ramp-lag. The core cell is 43.69 by 48.08 um (2100.6 um2).
+At ff_hot the lsb run read codes 25 to 31 from a second, longer run, because their first window from 6 ns failed the 1 MHz halves check (`doc/failures/bench-lsb-ff-hot-drift.rst`). The band bench's ramp reads the top-end pull late near the top of V_CTL, so its gain figures there are low. This is listed as bench-ramp-lag. The core cell is 43.69 by 48.08 um (2100.6 um2).
 
-The whole `.ci/run` took 97 minutes (5828 s) on 8 cores, 85 minutes of it in the macro's spec check and 10 minutes in the planted faults. That is over the 80-minute line, and it is listed in `signoff/pending`. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
+The whole `.ci/run` took 65 minutes (3919 s) on 8 cores, 61 minutes of it in the macro's spec check and 3 minutes in the planted faults. That is within the 80-minute line of the plan. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
 
 | Bench | CPU minutes | ngspice runs | Longest run |
 |---|---|---|---|
-| lsb | 229.6 | 13 | 23.5 min |
-| band | 173.6 | 68 | 11.3 min |
-| trimmed | 124.8 | 42 | 5.9 min |
-| startup | 24.2 | 6 | 5.7 min |
-| pushing | 17.1 | 14 | 3.3 min |
-| range | 11.8 | 3 | 4.6 min |
-| noref | 3.5 | 3 | 1.2 min |
+| lsb | 225.2 | 14 | 20.4 min |
+| band | 109.6 | 68 | 7.2 min |
+| trimmed | 72.7 | 42 | 3.6 min |
+| startup | 15.7 | 6 | 3.3 min |
+| pushing | 9.0 | 14 | 1.6 min |
+| range | 8.4 | 3 | 3.2 min |
+| noref | 3.3 | 3 | 1.1 min |
 | osc | 0.8 | 1 | 0.8 min |
-| standby | 0.3 | 3 | 0.1 min |
+| standby | 0.2 | 3 | 0.1 min |
 
-The benches drop the extracted core's 52 array dummies, whose four terminals share one net, before each run, which took about 30% off a run of the osc deck in a lab comparison (`doc/failures/bench-ci-timeout.rst`). The clean-clone run of the previous commit, 53e9093, did not finish within CI's 120 minutes.
+The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The ten lsb runs in mismatch samples keep every unit and took 16 to 20 minutes each, 184 of the lsb bench's 225 CPU minutes. The plan's 8 CPU minutes for an lsb run and its aim of 30 minutes for the whole run are not met, and that stays listed.
 
 ## Running it
 
@@ -109,7 +109,7 @@ make osc
 make test
 ```
 
-`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make drain-mismatch` (the triode drain in 30 mismatch draws at ss, 105 C and 1.26 V), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the first cut's datasheet plots, from a sign-off run's logs).
+`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make drain-mismatch` (the triode drain in 30 mismatch draws at ss, 105 C and 1.26 V), `make band-mismatch` (the band bench at ss, 105 C in ten mismatch samples), `make standby-split` (each block's current with EN low), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the datasheet's curves, from a sign-off run's logs).
 
 ## Layout of the project
 
