@@ -81,16 +81,16 @@ difference moves no figure.
 The deck ``benches/blocks/core_bias.sp`` runs the core and the bias generator with an ideal
 current source in place of the DAC's steering, at three settings. The main setting is code 32
 at V_CTL 0.8 V, the low setting code 0 at 0.5 V and the high setting code 63 at 1.1 V. The bias
-generator of these runs has the composite ISUM mirrors, the floor of 16 reference units and the
-triode device of 0.35 um (doc/failures/bias-mirror-drain-voltage.rst). Each crossing ran once,
-three at a time, from 08:23 UTC:
+generator of these runs is that of commit 2563ce6, with the reference detector's enable, the
+8u/1u drain reference sinks and the top-end pull. Each crossing ran once, six at a time, on
+2026-12-25 from 01:35 UTC, through ``make crossings`` in a clone of that commit, which runs
 
 .. code-block:: none
 
-   python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME --out build/crossings2/core_bias.NAME
+   python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME
 
-The same deck also ran once at tt, ss_cold and ff_hot in that batch. The runs of the earlier
-bias generator, with a single-device ISUM mirror, are no longer given here.
+and the DAC, driver and detector decks after it. The earlier runs of this deck, on the bias
+generator with the bypass comparator, are no longer given here.
 
 2.2 Frequency
 ~~~~~~~~~~~~~
@@ -98,7 +98,8 @@ bias generator, with a single-device ISUM mirror, are no longer given here.
 The frequencies at the three settings are given below. The low and high settings are those of
 the range rows, so each is set against the row's limit. These are block figures with an ideal
 DAC current and the core's schematic, and they do not stand for the rows, which the range
-bench judges on the whole macro.
+bench judges on the whole macro. The last column gives the difference between the halves of
+the high setting's window.
 
 .. list-table::
    :header-rows: 1
@@ -109,52 +110,62 @@ bench judges on the whole macro.
      - Low, at most 3.1 GHz
      - High
      - High, at least 5.1 GHz
+     - High, halves
    * - ss_hot
-     - 3.480 GHz
-     - 1.850 GHz
+     - 3.488 GHz
+     - 1.857 GHz
      - met
-     - 5.260 GHz
+     - 5.156 GHz
      - met
+     - 1.69 MHz
    * - ff_cold
-     - 4.978 GHz
-     - 2.451 GHz
+     - 5.022 GHz
+     - 2.455 GHz
      - met
-     - 9.959 GHz
+     - 6.728 GHz
      - met
+     - 2.04 MHz
    * - ff_hot_low
-     - 4.505 GHz
-     - 2.657 GHz
+     - 4.586 GHz
+     - 2.747 GHz
      - met
-     - 8.013 GHz
+     - 7.679 GHz
      - met
+     - 0.74 MHz
    * - ss_cold_high
-     - 3.746 GHz
-     - 1.579 GHz
+     - 3.756 GHz
+     - 1.581 GHz
      - met
-     - 6.896 GHz
+     - 5.302 GHz
      - met
+     - 8.33 MHz
    * - ss_bcs
-     - 3.459 GHz
-     - 1.522 GHz
+     - 3.469 GHz
+     - 1.523 GHz
      - met
-     - 5.395 GHz
+     - 5.206 GHz
      - met
+     - 3.69 MHz
    * - ff_wcs
-     - 4.713 GHz
-     - 2.732 GHz
+     - 4.804 GHz
+     - 2.841 GHz
      - met
-     - 9.407 GHz
+     - 8.507 GHz
      - met
+     - 10.58 MHz
 
-Every window held at least 142 cycles, and its two halves agreed within 0.37 MHz.
+The main and low windows' halves agreed within 1.56 MHz. The high setting's window, from 55 to
+60 ns, is still settling at four crossings (up to 10.6 MHz between its halves at ff_wcs),
+because the top-end pull's slow node takes about 20 ns (``doc/failures/bias-pull-settling.rst``),
+so its figure there is a lower bound of the settled frequency. The deck prints the halves and
+does not check them.
 
 2.3 Currents and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring and bias currents, V(ISUM) and the settling time are given below. I_ring is the
-header current and I_bias the bias generator's supply current, which now includes the floor
-current. The DAC unit array drew 47.4 to 47.7 uA from the core's supply at every crossing. The
-deck prints no triode drain voltage and no I_CTL.
+header current and I_bias the bias generator's supply current, which includes the floor and
+the pull. The DAC unit array drew 47.4 to 47.7 uA from the core's supply at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -165,46 +176,49 @@ deck prints no triode drain voltage and no I_CTL.
      - V(ISUM) low, main, high
      - Settling low, main, high
    * - ss_hot
-     - 99, 227, 405 uA
-     - 79.9 uA
-     - 0.311, 0.364, 0.395 V
-     - 27.1, 15.5, 4.7 ns
+     - 99, 228, 394 uA
+     - 88.2 uA
+     - 0.311, 0.364, 0.396 V
+     - 30.5, 14.9, 33.7 ns
    * - ff_cold
-     - 136, 341, 908 uA
-     - 132.8 uA
-     - 0.325, 0.368, 0.392 V
-     - 21.9, 12.4, 3.7 ns
+     - 136, 345, 515 uA
+     - 146.6 uA
+     - 0.325, 0.369, 0.394 V
+     - 23.8, 11.6, 8.3 ns
    * - ff_hot_low
-     - 130, 272, 646 uA
-     - 93.4 uA
-     - 0.217, 0.265, 0.293 V
-     - 20.6, 13.0, 3.6 ns
+     - 136, 279, 604 uA
+     - 101.3 uA
+     - 0.217, 0.265, 0.294 V
+     - 32.2, 12.3, 29.6 ns
    * - ss_cold_high
-     - 91, 266, 602 uA
-     - 101.9 uA
+     - 91, 266, 420 uA
+     - 113.7 uA
      - 0.414, 0.461, 0.491 V
-     - 26.3, 15.1, 4.5 ns
+     - 32.3, 15.2, 10.8 ns
    * - ss_bcs
-     - 86, 237, 426 uA
-     - 97.7 uA
-     - 0.414, 0.460, 0.487 V
-     - 29.1, 14.6, 4.8 ns
+     - 86, 238, 406 uA
+     - 108.2 uA
+     - 0.414, 0.460, 0.488 V
+     - 33.3, 14.7, 38.7 ns
    * - ff_wcs
-     - 138, 294, 844 uA
-     - 97.7 uA
-     - 0.218, 0.267, 0.296 V
-     - 20.5, 13.2, 5.5 ns
+     - 145, 302, 717 uA
+     - 107.7 uA
+     - 0.218, 0.268, 0.297 V
+     - 47.9, 12.3, 43.3 ns
 
 Settling is the time from EN to the last cycle outside 1% of the window's frequency. V(ISUM)
-stays below 0.6 V at every crossing. The composite mirrors load ISUM with about five times the
-gate area of the single devices, and the main setting settles 2.5 to 3.6 ns later than with
-the earlier bias generator at the same crossings.
+stays below 0.6 V at every crossing. The settling figures of the high setting are read against
+a window that is still moving at four crossings, as 2.2 says.
 
 3. Trim DAC block deck
 ----------------------
 
 3.1 Runs
 ~~~~~~~~
+
+The DAC, driver and detector decks also ran at all six crossings in the batch of section 2.1, on
+the cells of commit 2563ce6, and each ended without an ngspice error. Their figures are not
+entered here yet. The tables of sections 3 and 4 are those of the runs named in them.
 
 The deck ``benches/blocks/dac.sp`` sweeps all 64 codes with EN high, checks the headroom at
 code 63 with ISUM pinned at 0.3 and 0.6 V, and runs the enable transient at code 32. Each
