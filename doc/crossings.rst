@@ -216,10 +216,6 @@ a window that is still moving at four crossings, as 2.2 says.
 3.1 Runs
 ~~~~~~~~
 
-The DAC, driver and detector decks also ran at all six crossings in the batch of section 2.1, on
-the cells of commit 2563ce6, and each ended without an ngspice error. Their figures are not
-entered here yet. The tables of sections 3 and 4 are those of the runs named in them.
-
 The deck ``benches/blocks/dac.sp`` sweeps all 64 codes with EN high, checks the headroom at
 code 63 with ISUM pinned at 0.3 and 0.6 V, and runs the enable transient at code 32. Each
 crossing ran once, at ss_hot from 04:22 UTC and at the others from 04:44 UTC:
@@ -302,31 +298,29 @@ I_DAC at code 63 moves by 0.021% at ss_hot and 0.024% at ff_hot_low between ISUM
 0.6 V. IAUX is 2.13 to 2.20 uA. At code 32 the DAC current is within 0.04% of its final value
 20 ns after EN at every crossing.
 
+The DAC deck ran again at all six crossings in the batch of section 2.1, on the cells of commit
+2563ce6, whose DAC is unchanged. It gave the figures of the table above to the digits shown,
+except the largest step at ss_hot, 1.0001 against 1.0002.
+
 4. Output driver block deck
 ---------------------------
 
 4.1 Runs
 ~~~~~~~~
 
-The deck ``benches/blocks/driver.sp`` of commit edf4ce9 did not run at any crossing. Each of
-the six runs, from 04:20 UTC, stopped at ngspice's netlist check with ``Too few parameters for
-subcircuit type "figring_driver" (instance: xxdriver)``, because the driver now has an ENB
-port and the deck's instance line gives four nodes. The fix it needs is ENB on VSS, the
-enabled state, in that line.
-
-The figures below come from a copy of the deck in ``build/crossings/driver_enb_low.sp`` with
-only that line changed. The committed deck now carries the same line. Each crossing ran once,
-from 04:23 UTC:
+The deck ``benches/blocks/driver.sp`` runs the driver from a ring stand-in at 3.75, 4.0 and
+4.25 GHz into the antenna model. It ran once at each crossing in the batch of section 2.1, on
+2026-12-25 from 01:35 UTC, on the driver of commit 2563ce6, whose first inverter is cut from
+VDD by a header while EN is low:
 
 .. code-block:: none
 
-   sed 's/^Xdriver   VDD 0 IN OUT figring_driver$/Xdriver   VDD 0 IN OUT 0 figring_driver/' \
-       benches/blocks/driver.sp > build/crossings/driver_enb_low.sp
-   python3 -m figring.spice build/crossings/driver_enb_low.sp --corner NAME --out build/crossings/driver_enb_low.NAME
+   python3 -m figring.spice benches/blocks/driver.sp --corner NAME
 
 The deck's ring stand-in sets its rail from process and temperature only, so the rail does not
-follow the crossing's supply. It was 1003 mV at ss_hot, 1047 mV at ss_cold_high and ss_bcs,
-917 mV at ff_cold and 874 mV at ff_hot_low and ff_wcs.
+follow the crossing's supply. It was 1004 mV at ss_hot, 1047 mV at ss_cold_high and ss_bcs,
+917 mV at ff_cold and 874 mV at ff_hot_low and ff_wcs. The earlier runs of this deck, on the
+driver of commit edf4ce9, are no longer given here.
 
 4.2 Output power and harmonics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -348,51 +342,51 @@ macro, which was not run here.
      - H3 rejection
      - At least 8 dB
    * - ss_hot
-     - -21.79 dBm
-     - -22.14 dBm
-     - -22.61 dBm
+     - -21.81 dBm
+     - -22.17 dBm
+     - -22.67 dBm
      - met
-     - 26.1 dB
-     - 21.8 dB
+     - 31.1 dB
+     - 22.1 dB
      - met
    * - ff_cold
      - -16.42 dBm
-     - -16.48 dBm
+     - -16.47 dBm
      - -16.53 dBm
      - met
-     - 24.5 dB
-     - 12.6 dB
+     - 26.4 dB
+     - 12.7 dB
      - met
    * - ff_hot_low
-     - -18.82 dBm
-     - -18.91 dBm
+     - -18.81 dBm
+     - -18.90 dBm
      - -19.00 dBm
      - met
-     - 22.8 dB
+     - 24.6 dB
      - 14.5 dB
      - met
    * - ss_cold_high
-     - -18.57 dBm
-     - -18.67 dBm
-     - -18.80 dBm
+     - -18.58 dBm
+     - -18.68 dBm
+     - -18.82 dBm
      - met
-     - 27.5 dB
-     - 16.0 dB
+     - 31.4 dB
+     - 16.1 dB
      - met
    * - ss_bcs
-     - -20.50 dBm
-     - -20.98 dBm
-     - -21.72 dBm
+     - -20.55 dBm
+     - -21.13 dBm
+     - -22.35 dBm
      - met
-     - 30.3 dB
-     - 27.4 dB
+     - 22.6 dB
+     - 28.4 dB
      - met
    * - ff_wcs
      - -18.11 dBm
      - -18.17 dBm
-     - -18.23 dBm
+     - -18.22 dBm
      - met
-     - 23.6 dB
+     - 25.3 dB
      - 12.7 dB
      - met
 
@@ -410,29 +404,32 @@ the driver's DC power are given below as their range over the three band frequen
      - Input load
      - DC power
    * - ss_hot
-     - 49.7 to 50.1%
-     - 4.45 to 4.48 fF
-     - 311 to 326 uW
+     - 50.3 to 51.2%
+     - 4.42 to 4.45 fF
+     - 307 to 324 uW
    * - ff_cold
-     - 49.4%
-     - 4.81 to 4.94 fF
+     - 49.7%
+     - 4.77 to 4.89 fF
      - 643 to 657 uW
    * - ff_hot_low
-     - 49.4%
-     - 4.57 to 4.64 fF
+     - 49.8%
+     - 4.53 to 4.59 fF
      - 467 to 475 uW
    * - ss_cold_high
-     - 49.7 to 50.1%
-     - 4.63 to 4.66 fF
-     - 496 to 497 uW
+     - 50.2 to 50.6%
+     - 4.60 to 4.63 fF
+     - 494 to 495 uW
    * - ss_bcs
-     - 50.1 to 51.5%
-     - 4.12 to 4.16 fF
-     - 315 to 347 uW
+     - 50.9 to 53.1%
+     - 4.10 to 4.14 fF
+     - 299 to 344 uW
    * - ff_wcs
-     - 49.4%
-     - 5.19 to 5.32 fF
-     - 593 to 612 uW
+     - 49.7 to 49.8%
+     - 5.14 to 5.26 fF
+     - 594 to 612 uW
+
+The duty cycle stays within 50 +/- 5% at every crossing, the widest being 50.9 to 53.1% at
+ss_bcs.
 
 5. Whole-macro range run
 ------------------------
@@ -636,9 +633,11 @@ wider, 44 to 58, and the samples at the top of that spread carry the misses.
 
 The points below are open.
 
-- The driver deck of commit edf4ce9 did not run. The figures of section 4 come from a copy
-  with ENB on VSS, the line that the deck now carries.
 - The driver deck's ring stand-in does not follow the crossing's supply.
+- The core and bias deck's high setting is still settling in its window at four crossings, up
+  to 10.6 MHz between its halves at ff_wcs (section 2.2).
+- The detector deck ran at all six crossings in the batch of section 2.1 without an ngspice
+  error, and its figures are not entered in this record.
 - The DAC's bit cascodes sit below their saturation voltage at ss_hot (-16 mV) and at
   ff_hot_low (-4 mV), with ISUM pinned at 0.6 V and code 63.
 - The whole-macro range_high figure at ss_hot, 5.102 GHz, is 1.7 MHz above its limit.
