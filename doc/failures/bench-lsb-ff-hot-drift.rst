@@ -26,3 +26,4 @@ Fix: a code whose window from 6 ns fails the halves check runs again (benches/ls
 The halves check still judges the longer run's window.
 In a lab signoff sim run of lsb at ff_hot, codes 25 to 31 ran again, every window passed, and the bench gave steps of 28.58 to 43.56 MHz, all rising.
 The reruns took 3.6 of the run's 17.3 minutes.
+The clean-clone run at 2563ce6 ran codes 25 to 31 at ff_hot again in the same way, and the lsb rows were met there with steps of 28.6 to 43.5 MHz.
