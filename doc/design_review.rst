@@ -347,7 +347,7 @@ and the run that covers each.
        mismatch merges identical parallel transistors into one device of m = N (38% off an
        lsb run at tt, same frequencies to 1 kHz), and an lsb code whose window fails the
        halves check runs again for 16 ns and is read from 10 ns.
-     - The clean-clone run at 2563ce6 took 65 minutes, within the 80-minute line. The plan's
-       8 CPU minutes for an lsb run and its 30-minute aim are still missed, because the ten
-       lsb runs in mismatch samples keep every unit, and that stays listed.
+     - The clean-clone run at 2563ce6 took 65 minutes, within the 80-minute line. Its 445
+       CPU minutes miss the aim of 360, and the plan's 8 CPU minutes for an lsb run are missed,
+       because the ten lsb runs in mismatch samples keep every unit. Both stay listed.
 

@@ -34,4 +34,4 @@ A run with mismatch keeps every unit, because each unit draws its own deviation,
 The clean-clone run at 2563ce6, with the merged units, the lsb reruns and the shunt option of ``doc/failures/bench-merged-op.rst``, took 65 minutes (3919 s) on 8 cores, 61 of them in the macro's spec check and 3 in the planted faults.
 Its benches took 445 CPU minutes: lsb 225, band 110, trimmed 73, startup 16 and pushing 9.
 The lsb runs in the ten mismatch samples took 16 to 20 minutes each, since they keep every unit, against 9 to 18 minutes at the three corners.
-The run is within the 80-minute line, and the plan's 8 CPU minutes for an lsb run stay missed and listed.
+The run is within the 80-minute line. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run stay missed and listed.

@@ -92,7 +92,7 @@ The whole `.ci/run` took 65 minutes (3919 s) on 8 cores, 61 minutes of it in the
 | osc | 0.8 | 1 | 0.8 min |
 | standby | 0.2 | 3 | 0.1 min |
 
-The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The ten lsb runs in mismatch samples keep every unit and took 16 to 20 minutes each, 184 of the lsb bench's 225 CPU minutes. The plan's 8 CPU minutes for an lsb run and its aim of 30 minutes for the whole run are not met, and that stays listed.
+The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The benches took 445 CPU minutes in all, against the aim of 360 CPU minutes for a machine with fewer cores. The ten lsb runs in mismatch samples keep every unit and took 16 to 20 minutes each, 184 of the lsb bench's 225 CPU minutes. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run are not met, and that stays listed.
 
 ## Running it
 
