@@ -56,13 +56,18 @@ def range_():
     figure("f_highest_ghz", high.ghz)
 
 
+def lsb_first_window(code):
+    """The window of a code's lsb run from LSB_SETTLE; measure.Unsettled where its halves differ."""
+    time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
+    return measure.rail_window(time, ring, LSB_SETTLE, time[-1])
+
+
 def lsb_unsettled():
     """The codes whose lsb window from LSB_SETTLE fails the halves check."""
     codes = []
     for code in range(64):
-        time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
         try:
-            measure.rail_window(time, ring, LSB_SETTLE, time[-1])
+            lsb_first_window(code)
         except measure.Unsettled:
             codes.append(code)
     return codes
@@ -70,9 +75,8 @@ def lsb_unsettled():
 
 def lsb_frequency(code):
     """(Hz, again): a code's frequency, from its longer run (lsb_again.sp) where its first window is unsettled."""
-    time, ring = measure.read_wrdata(folder() / f"lsb_{code}")
     try:
-        return measure.rail_window(time, ring, LSB_SETTLE, time[-1]).frequency, False
+        return lsb_first_window(code).frequency, False
     except measure.Unsettled:
         again = folder() / f"lsb_again_{code}"
         if not again.exists():
