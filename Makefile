@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch standby-split plots layout layout-plot clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch standby-split records plots layout layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -61,6 +61,13 @@ standby-split:
 
 band-mismatch: layout
 	signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 5 --out build/crossings/band_mismatch
+
+# Trim yield and tuning curves through the model, from block runs on the
+# extracted core that a short sign-off run builds first.
+records: layout
+	signoff sim signoff/figring.toml standby --corner tt --samples 0 --out build/records_netlists
+	$(PYTHON) benches/records.py run --netlists build/records_netlists/netlists -j 6
+	$(PYTHON) benches/records.py report
 
 plots:
 	$(PYTHON) -m figring.plots

@@ -12,11 +12,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from . import model  # noqa: E402
 from .spice import ROOT  # noqa: E402
 
 RUNS     = ROOT / "build" / "signoff" / "figring" / "spec"
+RECORDS  = ROOT / "build" / "records"
 PLOTS    = ROOT / "doc" / "plots"
 CORNERS  = ("tt", "ss_cold", "ff_hot")
+
+# the records' block-run folder at each locked corner's process, temperature and supply
+RECORD_AT = {"tt": "tt_25C_1.2V", "ss_cold": "ss_-40C_1.14V", "ff_hot": "ff_105C_1.26V"}
 
 
 def _log(runs, bench, name):
@@ -79,18 +84,34 @@ def _tuning(axes, runs):
     axes.axhspan(3.75, 4.25, color="green", alpha=0.1, label="band")
 
 
+def _model(axes, runs):
+    """The model from the records' block runs against the lsb bench's transistor frequencies."""
+    measured = lsb_curves(runs)
+    for corner, folder in RECORD_AT.items():
+        if not (RECORDS / folder).is_dir():
+            print(f"no block runs in {RECORDS / folder}, so the plot leaves {corner} out: run make records")
+            continue
+        fitted = model.Model.from_folder(RECORDS / folder)
+        frequency = [fitted.frequency(0.8, code) / 1e9 for code in range(64)]
+        line, = axes.plot(range(64), frequency, label=f"{corner}, model")
+        if corner in measured:
+            axes.plot(range(64), measured[corner], ".", color=line.get_color(), label=f"{corner}, extracted core")
+
+
 def main(argv):
     """python3 -m figring.plots [RUN_FOLDER]: the spec folder of a sign-off run or sim."""
     runs = Path(argv[0]) if argv else RUNS
     PLOTS.mkdir(parents=True, exist_ok=True)
     _save("lsb.png", "Frequency against trim code, extracted core", "trim code", "frequency at V_CTL 0.8 V (GHz)", _lsb, runs)
     _save("tuning.png", "Tuning after trim, extracted core", "V_CTL (V)", "frequency (GHz)", _tuning, runs)
+    _save("model.png", "Model against the extracted core, V_CTL 0.8 V", "trim code", "frequency (GHz)", _model,
+          runs)
     print(f"plots written to {PLOTS}")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (OSError, ValueError) as error:
+    except (OSError, ValueError, model.ModelError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
