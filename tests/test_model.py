@@ -30,19 +30,22 @@ def ring_law(current):
     return LAW_HZ * (np.asarray(current) / LAW_A) ** 0.6
 
 
-def tables(folder, at=AT, floor=FLOOR, control_sign=1):
+def tables(folder, at=AT, floor=FLOOR, control_sign=1, law_a=LAW_A, control=CONTROL):
     """Write the four block runs of the synthetic ring into folder."""
     currents = np.concatenate([np.arange(800) * 0.25e-6, 200e-6 + np.arange(560) * 5e-6])
     model.write_block_run(folder / model.FILES["gate"], "gate", at, zip(currents, gate_law(currents)), "test")
-    rows = [(vctl, j, float(gate_law(j + control_sign * i_ctl(vctl) if j + control_sign * i_ctl(vctl) > 0 else 0)))
+    def fed(j, vctl):
+        return max(j + control_sign * control / CONTROL * i_ctl(vctl), 0.0)
+
+    rows = [(vctl, j, float(gate_law(fed(j, vctl))))
             for j in np.arange(11) * 5e-6 for vctl in np.round(0.5 + np.arange(61) * 0.01, 4)]
     model.write_block_run(folder / model.FILES["control"], "control", at, rows, "test")
     codes = [0, 1, 2, 4, 8, 16, 32, 63]
     model.write_block_run(folder / model.FILES["dac"], "dac", at, [(code, floor + UNIT * code) for code in codes],
                           "test")
     ring = np.geomspace(3e-6, 2e-3, 14)
-    model.write_block_run(folder / model.FILES["ring"], "ring", at, [(one, ring_law(one), 0.9) for one in ring],
-                          "test")
+    law = [(one, LAW_HZ * (one / law_a) ** 0.6, 0.9) for one in ring]
+    model.write_block_run(folder / model.FILES["ring"], "ring", at, law, "test")
 
 
 @pytest.fixture
