@@ -15,14 +15,47 @@ and an AC-coupled output for a 50 ohm antenna. It is built from sg13_lv devices 
 single PMOS header feeds with the bias current I_B and a MOS capacitor decouples. I_B is the
 sum of I_CTL from V_CTL and I_DAC from the trim code. I_DAC is a multiple of a unit taken from
 the 10 uA reference, so a trim set once at 25 C cancels process spread without adding a
-threshold-dependent drift of its own. The macro has no digital logic and no feedback
-amplifier. The bias generator is driven by V_CTL and IREF and is not self-biased, and a
-detector holds the whole macro disabled while no reference current flows.
+threshold-dependent drift of its own. The bias generator is driven by V_CTL and IREF and is
+not self-biased, and a detector holds the whole macro disabled while no reference current
+flows.
+
+The macro has no digital logic and no feedback amplifier. The trim code and EN are static
+pins, and the few inverters that drive the DAC switches and the enable devices are
+transistor-level parts of their blocks, so no logic bench, reset test or digital flow applies
+and no loop stability row exists.
+
+The blocks are connected as below.
+
+::
+
+                            EN
+                             |
+                  IREF  +----v-----------------+
+                   |    | reference detector   |
+                   +---->  figring_detect      |
+                   |    +----+-----------------+
+                   |  D[5:0] | ENI
+             +-----v----v----v------+  I_DAC
+             |   trim DAC steering  |-------+
+             |   figring_dac        |       |
+             +----------^-----------+       |
+                        | unit drains       |
+             +----------+-----------+  IAUX |
+    V_CTL    |   bias generator     <-------+------+
+   ---------->   figring_bias       |  ISUM        |
+             +----------+-----------+              |
+                    VBP |                          |
+             +----------v--------------------------+--+
+             |   core, figring_core (drawn)           |   RING   +----------------+  OUT
+             |   header, RAIL, three inverters, hold, |--------->| output driver  |------> antenna
+             |   DAC unit array                       |          | figring_driver |
+             +----------------------------------------+          +----------------+
 
 The ring and the DAC's unit array are drawn as one core cell. Every figure in section 4 is
-from the extracted core with the bias generator, the DAC steering and the driver as
-schematics, in the clean-clone CI run of 2026-12-23 that the README names, unless a block deck
-is named.
+from the extracted core with the bias generator, the DAC steering, the driver and the
+detector as schematics, in the clean-clone CI run that the README names, unless a block deck
+or another run is named. Section 4.1 sets the same rows on the all-schematic macro beside
+them, and section 6 gives the model's figures, each marked as the model's.
 
 2. Pins
 -------
@@ -148,121 +181,60 @@ is read after 50 ns.
 4. Characteristics
 ------------------
 
-The table below gives the rows of the specification at the three locked corners (tt at 1.2 V
-and 25 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 105 C) from the clean-clone CI run
-named in the README, on the extracted core with the other blocks as schematics. The band and
-output rows also run at the corner's other temperature and supply ends. An empty cell means
-that the row is not judged at that corner.
+The table below gives every row of the specification and the project's own rows at the three
+locked corners (tt at 1.2 V and 25 C, ss_cold at 1.14 V and -40 C, ff_hot at 1.26 V and 105 C).
+Each cell holds two figures side by side. The first is from the clean-clone CI run named in the
+README, on the extracted core with the other blocks as schematics, and the second from a lab
+sign-off run of the same benches on the all-schematic macro, named in section 4.1. The band,
+gain and output rows run at the corner's process and passives at the ends of temperature and
+supply, and a cell gives their worst. A dash means that the row is not judged at that corner
+or that the run gave no figure.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Trim code at 25 C, 1.2 V
-     -
-     - 26
-     - 50
-     - 8
-   * - Frequency at code 32, V_CTL 0.8 V
-     - 3.1 to 5.1 GHz (tt)
-     - 4.173 GHz
-     -
-     -
-   * - Lowest setting, code 0, V_CTL 0.5 V
-     - at most 3.1 GHz
-     - 2.071 GHz
-     - 1.497 GHz
-     - 2.895 GHz
-   * - Highest setting, code 63, V_CTL 1.1 V
-     - at least 5.1 GHz
-     - 6.955 GHz
-     - 5.205 GHz
-     - 7.119 GHz
-   * - Highest f at V_CTL 0.5 V over temperature and supply
-     - at most 3.75 GHz
-     - 3.438 GHz
-     - 3.699 GHz
-     - 3.289 GHz
-   * - Lowest f at V_CTL 1.1 V over temperature and supply
-     - at least 4.25 GHz
-     - 4.662 GHz
-     - 4.884 GHz
-     - 4.632 GHz
-   * - Trimmed centre frequency
-     - 3.975 to 4.025 GHz (tt)
-     - 3.995 GHz
-     - 3.999 GHz
-     - 4.016 GHz
-   * - Largest step between codes
-     - at most 60 MHz
-     - 36.0 MHz
-     - 29.7 MHz
-     - 43.5 MHz
-   * - Smallest step between codes
-     - at least 0 MHz
-     - 22.1 MHz
-     - 13.1 MHz
-     - 28.6 MHz
-   * - Output power across the band
-     - -24 to -14.3 dBm
-     - -18.81 to -18.67 dBm
-     - -21.42 to -20.89 dBm
-     - -17.33 to -17.24 dBm
-   * - Second harmonic below the fundamental
-     - at least 8 dB
-     - 25.7 dB
-     - 24.9 dB
-     - 27.3 dB
-   * - Third harmonic below the fundamental
-     - at least 8 dB
-     - 14.7 dB
-     - 22.4 dB
-     - 12.4 dB
-   * - Enable to 1% of final frequency, V_CTL 0.5 and 1.1 V
-     - at most 100 ns
-     - 19.3 and 69.2 ns
-     - 25.0 and 31.2 ns
-     - 19.6 and 64.3 ns
-   * - DC power at 4.25 GHz
-     - at most 1.2 mW (tt)
-     - 1.045 mW
-     - 0.963 mW
-     - 1.152 mW
-   * - Supply pushing after trim (stretch)
-     - at most 2 GHz/V
-     - 1.94 GHz/V
-     - 3.33 GHz/V
-     - 1.38 GHz/V
-   * - Supply current with EN low (design budget)
-     - at most 60 uA
-     - 60.6 uA
-     - 59.4 uA
-     - 67.7 uA
+The trimmed centre is judged at tt alone. The trim codes at 25 C and 1.2 V were 26, 50
+and 8 at tt, ss_cold and ff_hot in the CI run. At the two crossings of output power the cells give the single crossing run under the
+corner of its process. With IREF open the ring's swing stayed under 1e-5 mV at every locked
+corner (bench noref).
 
-The trimmed centre at ss_cold and ff_hot is the production trim at 25 C and 1.2 V with that
-corner's process. At ff_hot the lsb run read codes 25 to 31 from a second run of 16 ns from
-10 ns, because their window from 6 ns failed the 1 MHz halves check
-(``doc/failures/bench-lsb-ff-hot-drift.rst``). In ten mismatch samples at tt, the lsb runs gave
-largest steps of 34.6 to 37.6 MHz and smallest steps of 20.9 to 23.0 MHz. At the two crossings of output power the trimmed part gives -16.47 to -16.40 dBm at ff,
--40 C, 1.26 V and -22.14 to -21.71 dBm at ss, 105 C, 1.14 V. With IREF open the ring's swing
-stayed under 1e-5 mV at every locked corner (bench noref).
+4.1 Runs behind the table
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-4.1 Plots
+The extracted figures come from the clean-clone CI run named in the README. The schematic
+figures come from ``signoff sim signoff/figring.toml lsb band trimmed startup pushing range model
+osc noref standby --schematic --samples 0 -j 8`` at commit b3a04aa, which took 33 minutes on 8
+cores. That run drew no mismatch sample, so the two mismatch rows have no schematic figure.
+Its pushing bench failed the operating point of its run at ss, -40 C, 1.26 V, code 49
+(``doc/failures/bench-schematic-op-nan.rst``). The row was then not measured, so its values
+leave supply pushing out at every corner, although the bench's logs give 1.92 GHz/V at tt and
+1.35 GHz/V at ff_hot.
+The table is written by ``figring/datasheet.py`` from the values that both runs leave beside
+their tables.
+
+At ff_hot the lsb run reads a code from a second run of 16 ns from 10 ns where its window
+from 6 ns fails the 1 MHz halves check (``doc/failures/bench-lsb-ff-hot-drift.rst``).
+In the CI run that was codes 25 to 31.
+
+4.2 Plots
 ~~~~~~~~~
 
-The plots below were drawn by ``figring/plots.py`` from the logs of the clean-clone run at
-2563ce6 named in the README. The tuning plot is the trimmed bench's sweep of V_CTL with the
+The plots below were drawn by ``figring/plots.py`` from the logs of the CI run named in the
+README, on the extracted core. The tuning plot is the trimmed bench's sweep of V_CTL with the
 trimmed code at each corner's own temperature and supply, and the lsb plot gives the frequency
-at V_CTL 0.8 V against the code at each corner.
+at V_CTL 0.8 V against the code at each corner. The power plot gives the output power and both
+harmonics at the trimmed bench's three power runs, and the start-up plot the frequency of each
+ring cycle after EN rises at tt, code 32.
 
 .. image:: plots/tuning.png
    :width: 60%
 
 .. image:: plots/lsb.png
+   :width: 60%
+
+.. image:: plots/power.png
+   :width: 60%
+
+.. image:: plots/startup.png
    :width: 60%
 
 5. Core layout
@@ -277,13 +249,191 @@ extracted over the three corners, within 2% of its schematic, and the D5 units g
 .. image:: plots/core_layout.png
    :width: 60%
 
-6. What is not met
+6. Model
+--------
+
+6.1 Equation and block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``figring.model`` gives the frequency as f = F_ring(I_CTL(V_CTL) + I_DAC(code)). Every current
+is referred to ISUM, where the DAC's output joins the copy of the control current. I_B is the
+current that, fed into ISUM with V_CTL at 0 V, sets the header gate that the macro has, so the
+bias generator's own floor belongs to the gate law and not to I_B. The model bench
+(``benches/model.py``) makes four block runs at the corner of its header, on the same netlist
+as the other benches, with the DAC's output opened from ISUM (``benches/model_blocks.spice``).
+The runs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Analysis
+     - What the model takes from it
+   * - gate
+     - DC sweep of a current into ISUM, V_CTL at 0 V
+     - VBP = G(I_B), the gate law
+   * - control
+     - DC grid, V_CTL from 0.5 to 1.1 V in 10 mV by twelve currents into ISUM
+     - I_CTL(V_CTL, I_DAC) = G^-1(VBP) - I_DAC
+   * - dac
+     - DC, codes 0, 1, 2, 4, 8, 16, 32 and 63, output held at ISUM's level
+     - the floor and each bit's current
+   * - ring
+     - twelve transients of 20 ns with a current into ISUM, V_CTL at 0 V
+     - F_ring(I_B) and the ring's mean rail
+
+I_CTL depends on I_DAC only where the top-end pull conducts, because the pull's tail is a copy
+of ISUM. There I_B grows to milliamperes, the current that would set the same gate through the
+diode alone. F_ring is interpolated as log f against log I_B. Supply and temperature enter
+through block runs made at the supply and temperature asked for, and the model refuses any
+point outside its runs. DAC unit mismatch is drawn from the unit sigma that the kit's mismatch
+model gives for one unit of 1 um by 4 um, 1.13 to 1.14% at 25 C and 1.2 V in a deck of 256
+units at each process (``make records``), and each bit sums its own drawn units. Mismatch of
+the bias generator's devices is not in the model.
+
+6.2 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench compares the model with the whole macro at code 32 and V_CTL 0.8 V. The table
+gives the figures of the CI run named in the README, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Whole macro
+     - freq_error_pct
+     - Limit
+   * - tt
+     - 4.1759 GHz
+     - 4.1736 GHz
+     - 0.056%
+     - at most 3%
+   * - ss_cold
+     - 3.4439 GHz
+     - 3.4405 GHz
+     - 0.097%
+     - at most 3%
+   * - ff_hot
+     - 4.9334 GHz
+     - 4.9470 GHz
+     - 0.276%
+     - at most 3%
+
+The plot below sets the model from the block runs of ``make records`` against the lsb bench's
+transistor frequencies at V_CTL 0.8 V (``figring/plots.py``).
+
+.. image:: plots/model.png
+   :width: 60%
+
+6.3 Phase-noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
+noise is an estimate from .noise. At the trimmed point, the code that the model puts nearest
+4.0 GHz at V_CTL 0.8 V at the corner's own supply and temperature, a copy of the header
+(its schematic sizes) sits on the macro's VBP with its drain held at the ring's mean rail. The
+noise of that copy's drain current, with every source ahead of it in the bias generator and
+the DAC, is referred to a current into ISUM. The ring's gain dF/dI_B turns it into frequency
+noise, and L = S_f / (2 f_m^2) at 1 MHz. Flicker and thermal parts are both kept, and the bench
+fails unless the header copy, the triode device, its cascode, the PMOS mirror, both ISUM
+stacks, the VBP diode, the series resistor, the floor, the DAC's bit 5 cascode and the core's
+units each make noise in the run. The estimate leaves out the ring's own inverters, so the part
+is no quieter than it.
+
+The estimate at each corner of the CI run is given below. At ss_cold no code reaches 4.0 GHz
+at -40 C and 1.14 V, so its point is code 63 at 3.983 GHz by the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - dF/dI_B
+     - I_B-referred noise at 1 MHz
+     - Flicker share
+     - L(1 MHz), estimate
+   * - tt
+     - 26
+     - 0.0575 GHz/uA
+     - 15.28 pA/sqrt(Hz)
+     - 44%
+     - -64.1 dBc/Hz
+   * - ss_cold
+     - 63
+     - 0.0253 GHz/uA
+     - 16.78 pA/sqrt(Hz)
+     - 51%
+     - -70.5 dBc/Hz
+   * - ff_hot
+     - 8
+     - 0.0767 GHz/uA
+     - 13.76 pA/sqrt(Hz)
+     - 35%
+     - -62.5 dBc/Hz
+
+The VBP diode gives the largest share at every corner (16 to 25%). The control current's PMOS
+diode, the NMOS mirror into the VBP diode, the ISUM diode and a DAC reference unit of the
+merged array follow, in an order that changes with the corner. The stretch row's -80 dBc/Hz is missed by 10 to 18 dB
+(``doc/failures/model-phase-noise.rst``).
+
+6.4 Trim yield and tuning from the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` runs the model bench's block runs on the extracted core at tt, ss with wcs
+passives and ff with bcs passives, each at 25 C and 1.2 V and at the four corners of -40 and
+105 C with 1.14 and 1.26 V. It then draws 1,000 sets of DAC units at each process, trims each
+at 25 C and 1.2 V with ``figring.trim`` on the model's frequencies, and checks the band at V_CTL
+0.5 and 1.1 V at the four corners (``doc/records/trim_yield.txt``). The run was made at commit
+2f885af. Its yield is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Unit sigma
+     - Draws covering the band at all four points
+     - Worst draw
+   * - tt
+     - 1.134%
+     - 1000 of 1000
+     - code 26, 304.5 MHz of margin at 105 C, 1.26 V
+   * - ss, wcs
+     - 1.130%
+     - 1000 of 1000
+     - code 51, 30.2 MHz of margin at 105 C, 1.26 V (3.720 GHz at V_CTL 0.5 V)
+   * - ff, bcs
+     - 1.139%
+     - 1000 of 1000
+     - code 7, 328.8 MHz of margin at 105 C, 1.26 V
+
+The yield covers the DAC's units alone. The band bench in ten full mismatch samples at ss,
+105 C and 1.26 V, where every device draws, missed band_low in three (section 7), so the
+bias generator's mismatch, which the model leaves out, sets the yield there.
+
+The tuning curves after the nominal trim come from the same block runs
+(``doc/records/tuning.txt``). The model's trim codes, 26 at tt, 50 at ss and 8 at ff, are the
+transistor benches' codes. At ss, -40 C and 1.14 V the model's curve falls by 0.3 MHz over
+the last 10 mV below 1.1 V, because its ring run gave 5.165 GHz at 1.40 mA into ISUM and
+5.160 GHz at 5.37 mA. Those currents and their mirror copy flow through the bench's package,
+while the macro's pull reaches the same gate with far less current, so the fall is taken as an
+artefact of the gate law. No separate run has checked that.
+
+.. image:: plots/model_tuning.png
+   :width: 90%
+
+.. image:: plots/model_codes.png
+   :width: 60%
+
+7. What is not met
 ------------------
 
 The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
-- The model, its agreement row and the phase-noise estimate are not built.
+- The phase-noise estimate (stretch) is -64.1, -70.5 and -62.5 dBc/Hz at tt, ss_cold and ff_hot against -80 dBc/Hz
+  (``doc/failures/model-phase-noise.rst``).
 - The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
   to 54.3 GHz/V at ff, 105 C, and 50 GHz/V above the band, up to 207.7 GHz/V at ff, -40 C, from
   the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp reads the pull
@@ -301,5 +451,11 @@ at low supply, slow and cold at high supply, passives against transistors) are r
 ``doc/crossings.rst``. Two of them miss a band row outside CI. At ss with bcs passives, 105 C
 and 1.14 V, the trimmed part reaches 4.184 GHz at V_CTL 1.1 V against 4.25 GHz, because the
 top-end pull's resistor-set offsets hold it off there. In ten mismatch samples at ss, 105 C and
-1.26 V, three trimmed samples give 3.754 to 3.789 GHz at V_CTL 0.5 V against 3.75 GHz. The plots ``plots/tuning.png`` and ``plots/lsb.png`` are drawn by
-``figring/plots.py`` from the logs of the CI run named in the README.
+1.26 V, three trimmed samples give 3.754 to 3.789 GHz at V_CTL 0.5 V against 3.75 GHz.
+
+Some runs have not been made. The model bench has not run at the crossed corners or in
+mismatch samples, and the model's trim yield draws the DAC's units alone, not the bias
+generator's devices. The phase-noise estimate leaves out the ring's own inverters. On the
+all-schematic macro no mismatch sample ran, and supply pushing at ss_cold was not measured
+because its operating point failed. The bias generator and the driver are not drawn, so
+their wire loads are estimates.

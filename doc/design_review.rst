@@ -315,7 +315,9 @@ and the run that covers each.
        samples at ss, 105 C, 1.14 and 1.26 V with the 8u/1u sinks, recorded in
        ``doc/crossings.rst`` section 7. band_low missed in 3 of the 10 samples at 1.26 V
        (worst 3.789 GHz, codes 51 to 58), and band_high and both rows at 1.14 V were met in
-       all ten. The miss stays listed.
+       all ten. The miss stays listed. ``make records`` gives the model's trim yield, 1000 of
+       1000 draws at each process, but the model draws the DAC's units alone and not the
+       drain reference's copies, so it does not cover this finding.
    * - F4
      - With IREF open and EN high the bias loop starts without the reference and the ring
        runs untrimmed, near 1.08 GHz at tt, code 32 and V_CTL 0.8 V.

@@ -36,7 +36,7 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 at commit 2563ce6, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF OPEN`: its spec check is open with every miss on the pending list, and both planted faults were caught. The detector fault gave 643.8 to 986.8 mV of ring swing with IREF open against the noref row's 50 mV, at all three corners, and the swapped pull inputs gave 5.047 GHz at ss_cold against range_high's 5.1 GHz. The core's run ended `SIGNOFF PASS`. No model exists yet, so model_agreement and phase_noise are not built.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 at commit b3a04aa, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF FAIL` on its faults check. The detector fault and the swapped pull inputs were caught as before (643.8 to 986.8 mV of ring swing with IREF open, and 5.047 GHz at ss_cold against range_high's 5.1 GHz), but the fault aimed at the model, the detector's output NMOS on the wrong gate, was not counted: the patched macro did not oscillate at tt, so that corner gave no value, although ss_cold and ff_hot gave freq_error_pct of 80.4 and 240.0%. That fault is now listed, and a fault on RING's wire load stands beside it. The spec check was open with every miss on the pending list, and the core's run ended `SIGNOFF PASS`. The model's figures come from the model bench, which builds `figring.model` from block runs at each corner and compares it with the whole macro at code 32 and V_CTL 0.8 V.
 
 The table gives each row of the specification with its worst figure from that run.
 
@@ -47,7 +47,7 @@ The table gives each row of the specification with its worst figure from that ru
 | range_high | at least 5.1 GHz | 5.205 GHz | ss_cold | met |
 | band_low | at most 3.75 GHz | 3.699 GHz | ss, 105 C, 1.26 V, code 50 | met |
 | band_high | at least 4.25 GHz | 4.632 GHz | ff, 105 C, 1.26 V, code 8 | met |
-| trim_centre | 3.975 to 4.025 GHz | 3.995 GHz (code 26) | tt | met |
+| trim_centre | 3.975 to 4.025 GHz | 3.994 GHz (code 26) | tt | met |
 | lsb_step | at most 60 MHz | 43.5 MHz | ff_hot | met |
 | lsb_monotonic | at least 0 MHz | 13.1 MHz | ss_cold | met |
 | lsb_step_mismatch | at most 60 MHz | 37.6 MHz | tt, sample 1 | met |
@@ -58,8 +58,8 @@ The table gives each row of the specification with its worst figure from that ru
 | h3_rejection | at least 8 dB | 12.4 dB | ff_hot | met |
 | settle | at most 100 ns | 69.2 ns | tt, V_CTL 1.1 V | met |
 | dc_power | at most 1.2 mW | 1.045 mW | tt | met |
-| model_agreement | at most 3% | | | not built |
-| phase_noise (stretch) | at most -80 dBc/Hz | | | not built |
+| model_agreement | at most 3% | 0.276% | ff_hot | met (0.056% at tt, 0.097% at ss_cold) |
+| phase_noise (stretch, estimate from .noise) | at most -80 dBc/Hz | -62.5 dBc/Hz | ff_hot | missed at every corner (-64.1 at tt, -70.5 at ss_cold) |
 | supply_pushing (stretch) | at most 2 GHz/V | 3.33 GHz/V | ss_cold | missed at ss_cold, met at tt (1.94) and ff_hot (1.38) |
 | pout_max_ff_cold | at most -14.3 dBm | -16.40 dBm | ff, -40 C, 1.26 V | met |
 | pout_min_ff_cold | at least -24 dBm | -16.47 dBm | ff, -40 C, 1.26 V | met |
@@ -78,21 +78,22 @@ The project's own rows from the same run follow.
 
 At ff_hot the lsb run read codes 25 to 31 from a second, longer run, because their first window from 6 ns failed the 1 MHz halves check (`doc/failures/bench-lsb-ff-hot-drift.rst`). The band bench's ramp reads the top-end pull late near the top of V_CTL, so its gain figures there are low. This is listed as bench-ramp-lag. The core cell is 43.69 by 48.08 um (2100.6 um2).
 
-The whole `.ci/run` took 65 minutes (3919 s) on 8 cores, 61 minutes of it in the macro's spec check and 3 minutes in the planted faults. That is within the 80-minute line of the plan. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
+The whole `.ci/run` took 72 minutes (4328 s) on 8 cores, 58 minutes of it in the macro's spec check and 14 minutes in the planted faults, which run side by side. That is within the 80-minute line of the plan. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
 
 | Bench | CPU minutes | ngspice runs | Longest run |
 |---|---|---|---|
-| lsb | 225.2 | 14 | 20.4 min |
-| band | 109.6 | 68 | 7.2 min |
-| trimmed | 72.7 | 42 | 3.6 min |
-| startup | 15.7 | 6 | 3.3 min |
-| pushing | 9.0 | 14 | 1.6 min |
-| range | 8.4 | 3 | 3.2 min |
-| noref | 3.3 | 3 | 1.1 min |
-| osc | 0.8 | 1 | 0.8 min |
+| lsb | 182.7 | 14 | 15.9 min |
+| band | 88.6 | 68 | 5.3 min |
+| trimmed | 68.1 | 42 | 3.6 min |
+| model | 18.4 | 28 | 2.4 min |
+| startup | 13.8 | 6 | 3.5 min |
+| pushing | 8.6 | 14 | 1.5 min |
+| range | 6.8 | 3 | 2.6 min |
+| noref | 2.6 | 3 | 0.9 min |
+| osc | 0.7 | 1 | 0.7 min |
 | standby | 0.2 | 3 | 0.1 min |
 
-The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The benches took 445 CPU minutes in all, against the aim of 360 CPU minutes for a machine with fewer cores. The ten lsb runs in mismatch samples keep every unit and took 16 to 20 minutes each, 184 of the lsb bench's 225 CPU minutes. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run are not met, and that stays listed.
+The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The benches took 390.6 CPU minutes in all, against the aim of 360 CPU minutes for a machine with fewer cores, with the model bench's 18.4. The ten lsb runs in mismatch samples keep every unit and took 14.8 to 15.9 minutes each, 153.8 of the lsb bench's 182.7 CPU minutes. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run are not met, and that stays listed.
 
 ## Running it
 
