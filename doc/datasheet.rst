@@ -192,10 +192,12 @@ or that the run gave no figure.
 
 .. include:: characteristics.rst
 
-The trimmed centre is judged at tt alone. The trim codes at 25 C and 1.2 V were 26, 50
-and 8 at tt, ss_cold and ff_hot in the CI run. At the two crossings of output power the cells give the single crossing run under the
-corner of its process. With IREF open the ring's swing stayed under 1e-5 mV at every locked
-corner (bench noref).
+The trimmed centre is judged at tt alone. The trim codes at 25 C and 1.2 V were 26, 50 and 8
+at tt, ss_cold and ff_hot in the CI run. At the two crossings of output power the cells give
+the single crossing run under the corner of its process. At ff_hot the lsb run reads a code
+from a second run of 16 ns from 10 ns where its window from 6 ns fails the 1 MHz halves
+check (``doc/failures/bench-lsb-ff-hot-drift.rst``), and in the CI run that was codes 25 to
+31. With IREF open the ring's swing stayed under 1e-5 mV at every locked corner (bench noref).
 
 4.1 Runs behind the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,13 +209,9 @@ cores. That run drew no mismatch sample, so the two mismatch rows have no schema
 Its pushing bench failed the operating point of its run at ss, -40 C, 1.26 V, code 49
 (``doc/failures/bench-schematic-op-nan.rst``). The row was then not measured, so its values
 leave supply pushing out at every corner, although the bench's logs give 1.92 GHz/V at tt and
-1.35 GHz/V at ff_hot.
-The table is written by ``figring/datasheet.py`` from the values that both runs leave beside
+1.35 GHz/V at ff_hot. The table is written by ``figring/datasheet.py`` from the values that both runs leave beside
 their tables.
 
-At ff_hot the lsb run reads a code from a second run of 16 ns from 10 ns where its window
-from 6 ns fails the 1 MHz halves check (``doc/failures/bench-lsb-ff-hot-drift.rst``).
-In the CI run that was codes 25 to 31.
 
 4.2 Plots
 ~~~~~~~~~
@@ -279,7 +277,8 @@ The runs are listed below.
      - DC, codes 0, 1, 2, 4, 8, 16, 32 and 63, output held at ISUM's level
      - the floor and each bit's current
    * - ring
-     - twelve transients of 20 ns with a current into ISUM, V_CTL at 0 V
+     - twelve transients of 20 ns with a current into ISUM, V_CTL at 0 V, read from 14 ns, and
+       a point still settling there run again for 40 ns
      - F_ring(I_B) and the ring's mean rail
 
 I_CTL depends on I_DAC only where the top-end pull conducts, because the pull's tail is a copy
@@ -443,6 +442,9 @@ The rows below are missed or were not measured in the CI run, and each stands in
   The standby split deck (``make standby-split``, schematic) gives about 50 uA to the core's
   units and the reference diode, 8.5 to 9.8 uA to the bias generator's floor, and up to 5.7 uA
   to the driver at ff_hot.
+- The planted fault on the detector's output NMOS is not counted as caught. It stops the ring
+  at tt, so the model bench gives no value there, although it misses by 80.4 and 240.0% at
+  ss_cold and ff_hot. The fault on RING's wire load is caught at all three corners.
 - Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.94 GHz/V)
   and ff_hot (1.38 GHz/V).
 

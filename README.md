@@ -36,7 +36,7 @@ The ring and the DAC's unit array are drawn as one core cell, which passes the k
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 at commit b3a04aa, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF FAIL` on its faults check. The detector fault and the swapped pull inputs were caught as before (643.8 to 986.8 mV of ring swing with IREF open, and 5.047 GHz at ss_cold against range_high's 5.1 GHz), but the fault aimed at the model, the detector's output NMOS on the wrong gate, was not counted: the patched macro did not oscillate at tt, so that corner gave no value, although ss_cold and ff_hot gave freq_error_pct of 80.4 and 240.0%. That fault is now listed, and a fault on RING's wire load stands beside it. The spec check was open with every miss on the pending list, and the core's run ended `SIGNOFF PASS`. The model's figures come from the model bench, which builds `figring.model` from block runs at each corner and compares it with the whole macro at code 32 and V_CTL 0.8 V.
+Every figure below comes from one clean-clone run of `.ci/run` with an empty HOME on 2026-12-25 at commit 57e3268, which ran `signoff run` on both configurations: every locked row on the extracted core with the DAC steering, bias generator, driver and reference detector as schematics, and DRC, LVS and the core's own rows on the drawn core alone. The macro's run ended `SIGNOFF OPEN`: its spec check and its faults check are open with every miss on the pending list. Three of the four planted faults in circuits were caught. The detector fault gave 643.8 to 986.8 mV of ring swing with IREF open against the noref row's 50 mV at all three corners, the swapped pull inputs gave 5.047 GHz at ss_cold against range_high's 5.1 GHz, and the tenfold wire load on RING gave freq_error_pct of 21.3, 24.3 and 18.5% at tt, ss_cold and ff_hot against the model row's 3%. The fourth, the detector's output NMOS on the wrong gate, stops the ring at tt, so that corner gives no value and the faults check does not count it, although ss_cold and ff_hot gave 80.4 and 240.0%; it stays listed. The core's run ended `SIGNOFF PASS`, with its layout fault caught by LVS. The model's figures come from the model bench, which builds `figring.model` from block runs at each corner and compares it with the whole macro at code 32 and V_CTL 0.8 V. The previous run at b3a04aa gave the same figures to the precision of the tables below.
 
 The table gives each row of the specification with its worst figure from that run.
 
@@ -78,22 +78,22 @@ The project's own rows from the same run follow.
 
 At ff_hot the lsb run read codes 25 to 31 from a second, longer run, because their first window from 6 ns failed the 1 MHz halves check (`doc/failures/bench-lsb-ff-hot-drift.rst`). The band bench's ramp reads the top-end pull late near the top of V_CTL, so its gain figures there are low. This is listed as bench-ramp-lag. The core cell is 43.69 by 48.08 um (2100.6 um2).
 
-The whole `.ci/run` took 72 minutes (4328 s) on 8 cores, 58 minutes of it in the macro's spec check and 14 minutes in the planted faults, which run side by side. That is within the 80-minute line of the plan. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
+The whole `.ci/run` took 67 minutes (4022 s) on 8 cores, 55 minutes of it in the macro's spec check and 12 minutes in the planted faults, which run side by side. That is within the 80-minute line of the plan. The table below gives each bench's time from that run, as the sum over its ngspice runs of each run's span from its deck to its last log line, one thread a run, with all 8 cores busy.
 
 | Bench | CPU minutes | ngspice runs | Longest run |
 |---|---|---|---|
-| lsb | 182.7 | 14 | 15.9 min |
-| band | 88.6 | 68 | 5.3 min |
-| trimmed | 68.1 | 42 | 3.6 min |
-| model | 18.4 | 28 | 2.4 min |
-| startup | 13.8 | 6 | 3.5 min |
-| pushing | 8.6 | 14 | 1.5 min |
-| range | 6.8 | 3 | 2.6 min |
-| noref | 2.6 | 3 | 0.9 min |
-| osc | 0.7 | 1 | 0.7 min |
+| lsb | 170.0 | 14 | 14.6 min |
+| band | 99.5 | 68 | 6.1 min |
+| trimmed | 62.0 | 42 | 3.0 min |
+| model | 17.0 | 28 | 2.1 min |
+| startup | 11.9 | 6 | 2.8 min |
+| pushing | 8.4 | 14 | 1.5 min |
+| range | 7.3 | 3 | 2.8 min |
+| noref | 2.9 | 3 | 1.0 min |
+| osc | 0.8 | 1 | 0.8 min |
 | standby | 0.2 | 3 | 0.1 min |
 
-The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The benches took 390.6 CPU minutes in all, against the aim of 360 CPU minutes for a machine with fewer cores, with the model bench's 18.4. The ten lsb runs in mismatch samples keep every unit and took 14.8 to 15.9 minutes each, 153.8 of the lsb bench's 182.7 CPU minutes. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run are not met, and that stays listed.
+The benches drop the extracted core's 52 array dummies, whose four terminals share one net, and in runs without mismatch they merge identical parallel transistors into one device of m = N (`doc/failures/bench-ci-timeout.rst`). The benches took 379.9 CPU minutes in all, against the aim of 360 CPU minutes for a machine with fewer cores, with the model bench's 17.0. The ten lsb runs in mismatch samples keep every unit and took 13.1 to 14.6 minutes each, 139.9 of the lsb bench's 170.0 CPU minutes. The aim of 360 CPU minutes and the plan's 8 CPU minutes for an lsb run are not met, and that stays listed.
 
 ## Running it
 
