@@ -149,28 +149,20 @@ def grids(macro, hold, top_current):
 
 def read_columns(path):
     """(scale, value) of a wrdata file of one DC sweep, whose scale may restart for an outer sweep."""
-    path = Path(path)
-    if not path.is_file():
-        raise bench.BenchError(f"{path} does not exist")
-    rows = []
-    for number_, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise bench.BenchError(f"{path}:{number_}: not numbers: {line[:80]!r}") from None
-        if len(row) != 2 or not all(map(math.isfinite, row)):
-            raise bench.BenchError(f"{path}:{number_}: expected two finite columns: {line[:80]!r}")
-        rows.append(row)
+    try:
+        rows = measure.read_rows(path, 2)
+    except measure.MeasureError as error:
+        raise bench.BenchError(str(error)) from None
+    for number_, row in enumerate(rows, 1):
+        if len(row) != 2:
+            raise bench.BenchError(f"{path}: row {number_} holds {len(row)} numbers, not two")
     if len(rows) < 2:
         raise bench.BenchError(f"{path} holds {len(rows)} rows")
     data = np.array(rows)
     return data[:, 0], data[:, 1]
 
 
-def ring_runs(macro, gate_rows, low_current, high_current):
+def ring_runs(macro, low_current, high_current):
     """Frequency and mean rail at RING_POINTS currents from low_current to high_current.
 
     The first half of the points is spread evenly in log I_B, and split_points places the rest.
@@ -363,17 +355,12 @@ def block_runs(macro):
     bench.say(f"model: block runs at {at}")
     hold, dac = hold_and_codes(macro)
     control, gate = grids(macro, hold, dac[63])
-    gate_current = np.array([row[0] for row in gate])
-    gate_voltage = np.array([row[1] for row in gate])
-    lowest = min(row[2] for row in control)
-    if gate_voltage[-1] > lowest:
-        raise bench.BenchError(f"the gate run reaches VBP {gate_voltage[-1]:.4f} V at {gate_current[-1] * 1e3:g} mA, "
-                               f"not the {lowest:.4f} V that the control grid gives")
+    # Bias refuses a gate run that does not reach the control grid's lowest VBP.
     grid = model.Bias(*(model.BlockRun(kind, at, np.array(rows)) for kind, rows in
                         (("gate", gate), ("control", control), ("dac", sorted(dac.items())))))
     low_current = grid.i_ctl(GRID_LOW, LOW_SHARE * dac[0]) + LOW_SHARE * dac[0]
     high_current = grid.highest_current()
-    ring = ring_runs(macro, gate, low_current, high_current)
+    ring = ring_runs(macro, low_current, high_current)
     write_tables(macro.folder, at, gate, control, dac, ring)
     fitted = model.Model.from_folder(macro.folder)
     bench.say(f"model: I_DAC(63) {dac[63] * 1e6:.3f} uA measured, {fitted.i_dac(63) * 1e6:.3f} uA from the bits")

@@ -106,7 +106,8 @@ def unit_sigma(process):
     lines += [f"let current = i(vdrain{index})\necho unit {index} = $&current" for index in range(SIGMA_UNITS)]
     lines += [".endc"]
     text = spice.run("\n".join(lines), folder, "sigma", minutes=10)
-    currents = np.array([float(value) for value in re.findall(rf"^unit \d+ = ({spice.NUMBER})\s*$", text, re.MULTILINE)])
+    found = re.findall(rf"^unit \d+ = ({spice.NUMBER})\s*$", text, re.MULTILINE)
+    currents = np.array([float(value) for value in found])
     if len(currents) != SIGMA_UNITS or not np.all(currents > 0):
         raise bench.BenchError(f"the mismatch deck gave {len(currents)} unit currents, not {SIGMA_UNITS} positive ones")
     sigma = float(np.std(currents, ddof=1) / np.mean(currents))

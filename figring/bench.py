@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, model, spice, trim
 
 MACRO        = spice.ROOT / "benches" / "macro.spice"
 SETTLE       = 14e-9
@@ -275,6 +275,6 @@ def main(body):
     """Run a bench body; any failure prints an error line and exits non-zero."""
     try:
         body()
-    except (BenchError, measure.MeasureError, trim.TrimError, spice.SimulationError) as error:
+    except (BenchError, measure.MeasureError, model.ModelError, trim.TrimError, spice.SimulationError) as error:
         print(f"Error: {error}", flush=True)
         sys.exit(1)

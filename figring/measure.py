@@ -37,8 +37,8 @@ class Window:
         return self.frequency / 1e9
 
 
-def read_wrdata(path, columns=2):
-    """(time, value, ...) arrays from an ngspice wrdata file; a short, empty or garbled file raises."""
+def read_rows(path, columns):
+    """The rows of a numeric text file, each of at least columns finite numbers; a missing or garbled file raises."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} does not exist")
@@ -53,7 +53,13 @@ def read_wrdata(path, columns=2):
             raise MeasureError(f"{path}:{number}: not numbers: {line[:80]!r}") from None
         if len(row) < columns or not all(map(math.isfinite, row)):
             raise MeasureError(f"{path}:{number}: expected {columns} finite columns: {line[:80]!r}")
-        rows.append(row[:columns] if columns == 2 else row)
+        rows.append(row)
+    return rows
+
+
+def read_wrdata(path, columns=2):
+    """(time, value, ...) arrays from an ngspice wrdata file; a short, empty or garbled file raises."""
+    rows = [row[:columns] if columns == 2 else row for row in read_rows(path, columns)]
     if len(rows) < 3:
         raise MeasureError(f"{path} holds {len(rows)} rows, too few for a waveform")
     data = np.array(rows)
