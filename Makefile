@@ -7,7 +7,7 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= tt
 
-.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch standby-split records plots layout layout-plot clean
+.PHONY: setup test pytest signoff pending osc tables blocks crossings drain-mismatch band-mismatch standby-split settle-scan records plots layout layout-plot clean
 
 # ------------------------------------------------------------------------------
 # Set-up and the test command
@@ -61,6 +61,12 @@ standby-split:
 
 band-mismatch: layout
 	signoff sim signoff/crossings/figring.toml band --corner ss_mismatch --samples 10 -j 5 --out build/crossings/band_mismatch
+
+# Enable settling at the trimmed codes through the top-end pull's onset, at
+# each process and the four corners of temperature and supply.
+settle-scan: layout
+	$(PYTHON) benches/settle_scan.py run -j 6
+	$(PYTHON) benches/settle_scan.py report
 
 # Trim yield and tuning curves through the model, from block runs on the
 # extracted core that a short sign-off run builds first.

@@ -130,18 +130,27 @@ XROFF       VDD    TAIL   VSS  rhigh  w=0.5u  l=40u                       $ 130 
 * pair
 XRDEGA      SRCA   TAIL   VSS  rhigh  w=0.5u  l=2u                        $ 7 kohm, softens the knee
 XRDEGB      SRCB   TAIL   VSS  rhigh  w=0.5u  l=2u
-XMPAIRA     OUTA   VCTL   SRCA   VSS  sg13_lv_nmos  w=4u   l=0.5u   ng=1
-XMPAIRB     VDD    KNEE   SRCB   VSS  sg13_lv_nmos  w=4u   l=0.5u   ng=1
+XMPAIRA     OUTA   VCTL   SRCA   VSS  sg13_lv_nmos  w=2u   l=0.5u   ng=1    $ narrow, its source sits low for OUTA
+XMPAIRB     VDD    KNEE   SRCB   VSS  sg13_lv_nmos  w=2u   l=0.5u   ng=1
 
-* output mirror, 2 then 60
+* output mirror, 5.3 then 25
+* Where the pull begins to conduct, the copy runs on a fraction of a
+* microampere and PCOPY is the slowest node of the macro. The copy ratio
+* and the diode are 2.7 times the first pull's and the bleeder 2.3 times
+* lower, so PCOPY's current grows while the pull's law stays within about
+* 10%. The 0.25 um diode needs more gate voltage than a 0.5 um one, which
+* the bleeder's value allows for. The pull device at 0.25 um has a third of
+* the gate area. The cascode keeps PCOPY's rise off OUTA through the copy's
+* gate-drain capacitance.
 * The pull device is kept narrow, because a wide one leaks microamperes at
 * ff and 105 C with its gate at VSS, which lowers VBP at the bottom of V_CTL.
 * The bleeder holds its gate at VSS there, because the leakage of the copy
 * alone left that node settling for microseconds.
-XMLOADA     OUTA   OUTA   VDD    VDD  sg13_lv_pmos  w=4u   l=0.3u   ng=1    $ wide, OUTA stays above the tail at 1.1 V
-XMLOADC     PCOPY  OUTA   VDD    VDD  sg13_lv_pmos  w=8u   l=0.3u   ng=2
-XMPULLD     PCOPY  PCOPY  VSS    VSS  sg13_lv_nmos  w=0.5u l=0.5u   ng=1
-XRBLEED     PCOPY  VSS    VSS  rhigh  w=0.5u  l=125u                      $ 410 kohm
-XMPULL      VBP    PCOPY  VSS    VSS  sg13_lv_nmos  w=30u  l=0.5u   ng=15
+XMLOADA     OUTA   OUTA   VDD    VDD  sg13_lv_pmos  w=3u   l=0.3u   ng=1    $ wide, OUTA stays above the tail at 1.1 V
+XMLOADC     COPYX  OUTA   VDD    VDD  sg13_lv_pmos  w=16u  l=0.3u   ng=4
+XMCOPYCAS   PCOPY  VSS    COPYX  VDD  sg13_lv_pmos  w=16u  l=0.13u  ng=4    $ gate at VSS, always on
+XMPULLD     PCOPY  PCOPY  VSS    VSS  sg13_lv_nmos  w=0.71u l=0.25u ng=1
+XRBLEED     PCOPY  VSS    VSS  rhigh  w=0.5u  l=55u                       $ 180 kohm
+XMPULL      VBP    PCOPY  VSS    VSS  sg13_lv_nmos  w=18u  l=0.25u  ng=9
 
 .ends figring_bias

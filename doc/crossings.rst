@@ -11,15 +11,16 @@ figring crossing runs
 
 Before the corners count as closed, each block's shortest bench runs once outside CI at the
 crossings of process, temperature, supply and passives that the specification's ranges allow.
-This record gives those runs. They were made on 2026-12-23 and 2026-12-24, one ngspice thread
-a run and at most three runs at a time, five in the mismatch run of section 7. The runs are records and not sign-off. No ``signoff run`` and no
-``.ci/run`` was made for them, and the lsb, startup, trimmed, pushing, osc and standby benches were not
-run at any crossing.
+This record gives those runs. They were made from 2026-12-23 to 2026-12-25, one ngspice
+thread a run and at most three runs at a time, five in the mismatch run of section 7. The runs
+are records and not sign-off. No ``signoff run`` and no ``.ci/run`` was made for them, and the
+lsb, startup, trimmed, pushing, osc and standby benches were not run at any crossing.
 
-The figures of sections 2, 5 and 6 come from the cells with the composite ISUM mirrors and the
-floor current in the bias generator. Those of sections 3 and 4 come from the cells of commit
-edf4ce9, whose DAC and driver are the present ones. Runs made on earlier cells are named where
-they are used and give no figure in the tables.
+The figures of sections 2 and 5 come from the present cells. Those of sections 6 and 7 come
+from cells whose bias generator had the first pull mirror of
+``doc/failures/bias-pull-onset-settling.rst``, and those of sections 3 and 4 from the cells of
+commit edf4ce9, whose DAC and driver are the present ones. Runs made on earlier cells are named
+where they are used and give no figure in the tables.
 
 The block decks use the schematics of ``cells/``. The whole-macro runs through ``signoff sim``
 use the schematics of the DAC, bias and driver and the core extracted from its layout
@@ -81,16 +82,18 @@ difference moves no figure.
 The deck ``benches/blocks/core_bias.sp`` runs the core and the bias generator with an ideal
 current source in place of the DAC's steering, at three settings. The main setting is code 32
 at V_CTL 0.8 V, the low setting code 0 at 0.5 V and the high setting code 63 at 1.1 V. The bias
-generator of these runs is that of commit 2563ce6, with the reference detector's enable, the
-8u/1u drain reference sinks and the top-end pull. Each crossing ran once, six at a time, on
-2026-12-25 from 01:35 UTC, through ``make crossings`` in a clone of that commit, which runs
+generator of these runs has the pull mirror of ``doc/failures/bias-pull-onset-settling.rst``
+(copy ratio 5.3, 0.25 um pull, cascoded copy), with the reference detector's enable and the
+8u/1u drain reference sinks. Each crossing ran once, three at a time beside a ``signoff sim``
+run of five threads, on 2026-12-25, ss_hot, ff_cold and ff_hot_low from 23:11 UTC and the
+others from 23:25 UTC, with
 
 .. code-block:: none
 
    python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME
 
-and the DAC, driver and detector decks after it. The earlier runs of this deck, on the bias
-generator with the bypass comparator, are no longer given here.
+The earlier runs of this deck, on the first pull mirror and on the bypass comparator, are no
+longer given here.
 
 2.2 Frequency
 ~~~~~~~~~~~~~
@@ -112,53 +115,53 @@ the high setting's window.
      - High, at least 5.1 GHz
      - High, halves
    * - ss_hot
-     - 3.488 GHz
-     - 1.857 GHz
+     - 3.487 GHz
+     - 1.853 GHz
      - met
-     - 5.156 GHz
+     - 5.163 GHz
      - met
-     - 1.69 MHz
+     - 0.03 MHz
    * - ff_cold
-     - 5.022 GHz
+     - 5.023 GHz
      - 2.455 GHz
      - met
-     - 6.728 GHz
+     - 6.815 GHz
      - met
-     - 2.04 MHz
+     - 13.29 MHz
    * - ff_hot_low
-     - 4.586 GHz
-     - 2.747 GHz
+     - 4.548 GHz
+     - 2.693 GHz
      - met
-     - 7.679 GHz
+     - 7.689 GHz
      - met
-     - 0.74 MHz
+     - 0.00 MHz
    * - ss_cold_high
-     - 3.756 GHz
+     - 3.757 GHz
      - 1.581 GHz
      - met
-     - 5.302 GHz
+     - 6.281 GHz
      - met
-     - 8.33 MHz
+     - 11.10 MHz
    * - ss_bcs
-     - 3.469 GHz
+     - 3.470 GHz
      - 1.523 GHz
      - met
-     - 5.206 GHz
+     - 5.188 GHz
      - met
-     - 3.69 MHz
+     - 0.03 MHz
    * - ff_wcs
-     - 4.804 GHz
-     - 2.841 GHz
+     - 4.771 GHz
+     - 2.776 GHz
      - met
-     - 8.507 GHz
+     - 8.769 GHz
      - met
-     - 10.58 MHz
+     - 0.19 MHz
 
-The main and low windows' halves agreed within 1.56 MHz. The high setting's window, from 55 to
-60 ns, is still settling at four crossings (up to 10.6 MHz between its halves at ff_wcs),
-because the top-end pull's slow node takes about 20 ns (``doc/failures/bias-pull-settling.rst``),
-so its figure there is a lower bound of the settled frequency. The deck prints the halves and
-does not check them.
+The main and low windows' halves agreed within 0.1 MHz. The high setting's window, from 55 to
+60 ns, is still moving at ss_cold_high (11.1 MHz between its halves) and at ff_cold
+(13.3 MHz), so its figure there is not the settled frequency. The deck prints the halves and
+does not check them. At ss_bcs the high setting gives 5.188 GHz, against 5.206 GHz with the
+first pull mirror in the batch of 2026-12-25 from 01:35 UTC.
 
 2.3 Currents and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,36 +182,36 @@ the pull. The DAC unit array drew 47.4 to 47.7 uA from the core's supply at ever
      - 99, 228, 394 uA
      - 88.2 uA
      - 0.311, 0.364, 0.396 V
-     - 30.5, 14.9, 33.7 ns
+     - 29.9, 14.9, 21.9 ns
    * - ff_cold
-     - 136, 345, 515 uA
+     - 136, 345, 525 uA
      - 146.6 uA
      - 0.325, 0.369, 0.394 V
-     - 23.8, 11.6, 8.3 ns
+     - 23.7, 11.4, 42.7 ns
    * - ff_hot_low
-     - 136, 279, 604 uA
-     - 101.3 uA
+     - 133, 276, 605 uA
+     - 101.0 uA
      - 0.217, 0.265, 0.294 V
-     - 32.2, 12.3, 29.6 ns
+     - 21.3, 16.4, 19.5 ns
    * - ss_cold_high
-     - 91, 266, 420 uA
+     - 91, 267, 529 uA
      - 113.7 uA
      - 0.414, 0.461, 0.491 V
-     - 32.3, 15.2, 10.8 ns
+     - 31.5, 15.1, 44.9 ns
    * - ss_bcs
-     - 86, 238, 406 uA
+     - 86, 238, 404 uA
      - 108.2 uA
      - 0.414, 0.460, 0.488 V
-     - 33.3, 14.7, 38.7 ns
+     - 32.4, 14.6, 25.4 ns
    * - ff_wcs
-     - 145, 302, 717 uA
-     - 107.7 uA
+     - 140, 299, 752 uA
+     - 107.5 uA
      - 0.218, 0.268, 0.297 V
-     - 47.9, 12.3, 43.3 ns
+     - 22.3, 11.9, 31.0 ns
 
 Settling is the time from EN to the last cycle outside 1% of the window's frequency. V(ISUM)
-stays below 0.6 V at every crossing. The settling figures of the high setting are read against
-a window that is still moving at four crossings, as 2.2 says.
+stays below 0.6 V at every crossing. The settling figures of the high setting at
+ss_cold_high and ff_cold are read against a window that is still moving, as 2.2 says.
 
 3. Trim DAC block deck
 ----------------------
@@ -298,8 +301,8 @@ I_DAC at code 63 moves by 0.021% at ss_hot and 0.024% at ff_hot_low between ISUM
 0.6 V. IAUX is 2.13 to 2.20 uA. At code 32 the DAC current is within 0.04% of its final value
 20 ns after EN at every crossing.
 
-The DAC deck ran again at all six crossings in the batch of section 2.1, on the cells of commit
-2563ce6, whose DAC is unchanged. It gave the figures of the table above to the digits shown,
+The DAC deck ran again at all six crossings in a batch of 2026-12-25 from 01:35 UTC, through
+``make crossings`` in a clone of commit 2563ce6, on cells whose DAC is unchanged. It gave the figures of the table above to the digits shown,
 except the largest step at ss_hot, 1.0001 against 1.0002.
 
 4. Output driver block deck
@@ -309,8 +312,8 @@ except the largest step at ss_hot, 1.0001 against 1.0002.
 ~~~~~~~~
 
 The deck ``benches/blocks/driver.sp`` runs the driver from a ring stand-in at 3.75, 4.0 and
-4.25 GHz into the antenna model. It ran once at each crossing in the batch of section 2.1, on
-2026-12-25 from 01:35 UTC, on the driver of commit 2563ce6, whose first inverter is cut from
+4.25 GHz into the antenna model. It ran once at each crossing in the batch of 2026-12-25 from
+01:35 UTC of section 3.2, on the driver of commit 2563ce6, whose first inverter is cut from
 VDD by a header while EN is low:
 
 .. code-block:: none
@@ -434,34 +437,42 @@ ss_bcs.
 5. Whole-macro range run
 ------------------------
 
-The range bench ran once at ss_hot on 2026-12-23 from 08:40 UTC, beside the band runs of
-section 6:
+The range bench ran at ss_hot on 2026-12-25, once on the present cells from 20:54 UTC and once
+from 20:40 UTC on a copy of the tree with the first pull mirror of
+``doc/failures/bias-pull-onset-settling.rst`` in the bias generator:
 
 .. code-block:: none
 
-   signoff sim signoff/crossings/figring.toml range --corner ss_hot --out build/crossings2/range_ss_hot
+   signoff sim signoff/crossings/figring.toml range --corner ss_hot --samples 0
 
 Its figures are given below against the limits of the range rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Pull mirror
      - Code 0, V_CTL 0.5 V
      - At most 3.1 GHz
      - Code 63, V_CTL 1.1 V
      - At least 5.1 GHz
      - V(ISUM) at code 63
-   * - ss_hot
-     - 1.816 GHz
+   * - present
+     - 1.819 GHz
      - met
-     - 5.102 GHz
+     - 5.026 GHz
+     - missed
+     - 0.400 V
+   * - first
+     - 1.823 GHz
      - met
-     - 0.399 V
+     - 5.026 GHz
+     - missed
+     - 0.400 V
 
-The highest frequency clears its limit by 1.7 MHz, as with the earlier bias generator, because
-at V_CTL 1.1 V the bypass comparator holds the header gate at VSS and the mirror no longer sets
-the current.
+The highest frequency misses its limit by 74 MHz with either mirror. An earlier run of
+2026-12-23 gave 5.102 GHz there with the bypass comparator, which held the header gate at VSS
+at V_CTL 1.1 V. The top-end pull lowers the header gate only part of the way at 105 C and
+1.14 V. The miss is listed in ``signoff/pending`` and is not mended yet.
 
 6. Whole-macro band run
 -----------------------
@@ -634,13 +645,13 @@ wider, 44 to 58, and the samples at the top of that spread carry the misses.
 The points below are open.
 
 - The driver deck's ring stand-in does not follow the crossing's supply.
-- The core and bias deck's high setting is still settling in its window at four crossings, up
-  to 10.6 MHz between its halves at ff_wcs (section 2.2).
-- The detector deck ran at all six crossings in the batch of section 2.1 without an ngspice
-  error, and its figures are not entered in this record.
+- The core and bias deck's high setting is still moving in its window at ss_cold_high and
+  ff_cold, 11.1 and 13.3 MHz between its halves (section 2.2).
+- The detector deck ran at all six crossings in the batch of 2026-12-25 from 01:35 UTC without
+  an ngspice error, and its figures are not entered in this record.
 - The DAC's bit cascodes sit below their saturation voltage at ss_hot (-16 mV) and at
   ff_hot_low (-4 mV), with ISUM pinned at 0.6 V and code 63.
-- The whole-macro range_high figure at ss_hot, 5.102 GHz, is 1.7 MHz above its limit.
+- The whole-macro range_high figure at ss_hot is 5.026 GHz, 74 MHz below its limit (section 5).
 - Code 0 at ff_wcs, 25 C and 1.2 V gives 3.739 GHz, over the plan's 3.7 GHz.
 - band_high is missed at ss_bcs, 105 C, 1.14 V (4.184 GHz against at least 4.25 GHz), where
   the top-end pull does not engage below V_CTL 1.1 V (section 6).

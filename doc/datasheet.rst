@@ -116,9 +116,9 @@ supply and temperature. Near the top of V_CTL a top-end pull sinks current from 
 gate through the 2 kohm resistor, so that the header passes the current for the top of the
 range at the slow corner. An NMOS pair compares V_CTL with a knee six sevenths of the way
 from a replica of the header gate to VDD, and its output reaches a sink on VBP through a
-mirror of gain 120. Its tail is a tenth of ISUM less a resistor's current, so it pulls hardest
-where the trim code and the header's gate drive are highest. The pull turns on progressively,
-with no switch in the path.
+mirror of gain about 135, whose copy is cascoded. Its tail is a tenth of ISUM less a
+resistor's current, so it pulls hardest where the trim code and the header's gate drive are
+highest. The pull turns on progressively, with no switch in the path.
 
 The core holds the header (24 fingers of 5 um by 0.3 um), the rail capacitor, the three
 inverters (their PMOS in an n-well tied to the rail), the two hold devices and the DAC's unit
@@ -170,13 +170,17 @@ and the curve steepens towards the top of the range without a step. Its local ga
 points, so a modulation should keep to the lower part of V_CTL there (section 4 gives the
 band bench's figures).
 
-Near the top of V_CTL the pull's mirror runs on a fraction of a microampere and settles with
-a time constant near 20 ns. After a step to V_CTL 1.1 V the frequency takes about 50 ns to
-come within 1 MHz of its final value in lab runs of the extracted core at ss, -40 C, 1.26 V, at ff_hot and at
-tt, so the benches read every setting from 1.05 V up after 50 ns
-(``doc/failures/bias-pull-settling.rst``). At the slow corners the pull begins to conduct
-below 1.05 V, and a setting there whose window at 14 to 20 ns is not settled runs again and
-is read after 50 ns.
+Where the pull begins to conduct, its mirror runs on a fraction of a microampere and sets the
+slowest settling of the macro. ``make settle-scan`` ran the startup bench at the trimmed code
+over that part of V_CTL at each process and the four corners of temperature and supply. The
+117 runs that gave a figure settled within 1% in at most 71.6 ns, the slowest at ss, 105 C,
+1.26 V, code 50 and V_CTL 1.10 V (``doc/records/settle_scan.txt``). Twelve runs at 105 C just
+below the pull's onset gave no figure, because the pull's output there creeps for about
+200 ns and moves the frequency by up to 0.2%, so the final window's halves differ by more than
+1 MHz (``doc/failures/bias-pull-onset-settling.rst``). The
+benches read every setting from V_CTL 1.05 V up after 50 ns, and a setting below 1.05 V whose
+window at 14 to 20 ns is not settled runs again and is read after 50 ns
+(``doc/failures/bias-pull-settling.rst``).
 
 4. Characteristics
 ------------------

@@ -353,3 +353,9 @@ and the run that covers each.
        CPU minutes miss the aim of 360, and the plan's 8 CPU minutes for an lsb run are missed,
        because the ten lsb runs in mismatch samples keep every unit. Both stay listed.
 
+   * - F7
+     - Enable settling at the trimmed code where the pull begins: 137 ns at ss, -40 C,
+       1.26 V, code 50, V_CTL 1.09 V.
+     - high
+     - Pull mirror at 2.7 times the current, shorter pull, cascoded copy.
+     - Row settle_pull_onset and ``make settle-scan``.

@@ -1,0 +1,51 @@
+# ==============================================================================
+# test_settle_scan.py
+# Reading the settle scan's startup runs
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import settle_scan  # noqa: E402
+
+
+def run_folder(root, name, log):
+    folder = root / name
+    folder.mkdir(parents=True)
+    if log is not None:
+        (folder / "command.log").write_text(log)
+    return folder
+
+
+def test_figures_are_read_with_their_setting(tmp_path):
+    folder = run_folder(tmp_path, "ss_cold_code_50.0_temp_-40.0_vctl_1.09_vdd_1.26",
+                        "cells.spice: 52 idle transistors dropped\nfinal_ghz = 5.0864\nsettle_ns = 57.5\n")
+    assert settle_scan.read_run(folder) == (1.09, 57.5, 5.0864, None)
+
+
+def test_a_run_that_failed_gives_its_error_and_no_figure(tmp_path):
+    folder = run_folder(tmp_path, "tt_code_26.0_temp_-40.0_vctl_1.01_vdd_1.14",
+                        "Error: the halves of 1.5e-07 to 2e-07 s differ by 5.15 MHz, more than 1 MHz: not settled\n")
+    vctl, settle, final, error = settle_scan.read_run(folder)
+    assert (vctl, settle, final) == (1.01, None, None)
+    assert "not settled" in error
+
+
+def test_a_missing_log_is_no_figure(tmp_path):
+    folder = run_folder(tmp_path, "tt_code_26.0_vctl_0.95", None)
+    assert settle_scan.read_run(folder)[1:] == (None, None, "no command log")
+
+
+def test_a_garbled_figure_is_not_read(tmp_path):
+    folder = run_folder(tmp_path, "tt_code_26.0_vctl_0.95", "settle_ns = fast\n")
+    assert settle_scan.read_run(folder)[1] is None
+
+
+def test_a_folder_without_its_vctl_is_refused(tmp_path):
+    folder = run_folder(tmp_path, "tt_code_26.0_temp_25.0", "settle_ns = 12\n")
+    with pytest.raises(ValueError):
+        settle_scan.read_run(folder)

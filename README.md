@@ -110,7 +110,7 @@ make osc
 make test
 ```
 
-`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make drain-mismatch` (the triode drain in 30 mismatch draws at ss, 105 C and 1.26 V), `make band-mismatch` (the band bench at ss, 105 C in ten mismatch samples), `make standby-split` (each block's current with EN low), `make records` (trim yield and tuning curves through the model, into `doc/records/`), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the datasheet's curves, from a sign-off run's logs).
+`.ci/run` installs what the project uses and runs `make test` on a clean clone. Other targets are `make tables` (gm/ID and starved-inverter delay tables from ngspice), `make blocks` (the block decks at one corner, `CORNER=ss_cold` for another), `make crossings` (the block decks at the crossed corners), `make drain-mismatch` (the triode drain in 30 mismatch draws at ss, 105 C and 1.26 V), `make band-mismatch` (the band bench at ss, 105 C in ten mismatch samples), `make standby-split` (each block's current with EN low), `make settle-scan` (the startup bench at the trimmed codes through the top-end pull's onset at each process and the four corners of temperature and supply, into `doc/records/settle_scan.txt`), `make records` (trim yield and tuning curves through the model, into `doc/records/`), `make layout-plot` (the core's picture in `doc/plots/`) and `make plots` (the datasheet's curves, from a sign-off run's logs).
 
 ## Layout of the project
 
@@ -120,7 +120,7 @@ The folders follow the blocks.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: the drawn core (ring and DAC unit array), the DAC steering, the bias generator, the driver, the reference detector, and the top level `figring.spice` |
 | `layout/` | `core.py`, the gdstk script that draws the core, and `plot.py`, its picture |
-| `benches/` | sign-off decks, command benches, `run_deck.py` (runs the lsb, startup and range decks on the netlist without the core's 52 idle dummies), the model bench `model.py` with its opened blocks `model_blocks.spice` and pins `model_pins.spice`, `records.py` (the long records through the model), the antenna model and the block decks in `benches/blocks/` |
+| `benches/` | sign-off decks, command benches, `run_deck.py` (runs the lsb, startup and range decks on the netlist without the core's 52 idle dummies), the model bench `model.py` with its opened blocks `model_blocks.spice` and pins `model_pins.spice`, `records.py` (the long records through the model), `settle_scan.py` (the startup bench through the pull's onset), the antenna model and the block decks in `benches/blocks/` |
 | `figring/` | Python: sizing tables, the model, trim search, waveform measurements, bench runner, plots |
 | `signoff/` | `figring.toml` (every locked row, on the extracted core), `figring_core.toml` (DRC, LVS and the core's own rows), the copied specification limits, the pending list, and `crossings/` (crossed corners, run outside CI) |
 | `tests/` | pytest for the trim search, the model and the measurements, own cases in `tests/cases/`, planted faults in `tests/faults/` |
