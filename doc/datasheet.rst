@@ -80,7 +80,9 @@ source impedance with real edges.
      - source through 10 kohm, 1 pF at the pin
    * - IREF
      - input
-     - 10 uA drawn out of the pin toward VSS. With the pin open the macro stays disabled.
+     - 10 uA drawn out of the pin toward VSS. With the pin open and the supply settled the
+       macro stays disabled. Just after power-up the detector can pass EN, and the ring then
+       runs untrimmed until the pin settles.
      - current source with 1 Mohm and 0.2 pF in parallel
    * - D0 to D5
      - input
@@ -89,7 +91,8 @@ source impedance with real edges.
    * - EN
      - input
      - High runs the VCO while the reference flows. Low turns the header off, holds the ring
-       and the driver, and steers every DAC unit to VSS.
+       and the driver, and steers every DAC unit to VSS. EN must rise after the supply and the
+       reference current have settled with EN low.
      - logic through 1 kohm, 50 ps edges
    * - OUT
      - output
@@ -141,12 +144,19 @@ While EN is low, the header's gate is pulled to VDD, RING and NODE3 are pulled l
 driver's first inverter is cut from VDD with its input and output at VSS, and the control
 current is cut. When EN rises, the ring starts from this defined state.
 
+EN must rise after the supply and the reference current have settled with EN low. Every
+settling figure of this datasheet comes from runs in that order. With EN tied high through
+power-up, or with a reference that arrives after EN, the frequency takes far longer than
+100 ns to settle.
+
 The blocks see EN only while the reference current flows. A detector compares a copy of two
 reference units (1 uA at the 10 uA reference) with a fixed sink of 0.08 to 0.23 uA over the
 corners, and gates EN with the result. It trips at 0.8 to 2.3 uA of reference current in
 its block deck. With the IREF pin open the bias loop could otherwise start without the
-reference and run the ring untrimmed, so the macro then stays in its hold state whatever EN
-does. The detector's gate adds about 0.2 ns to the enable and 0.2 uA to the supply current.
+reference and run the ring untrimmed, so once the supply has settled the macro stays in its
+hold state with the pin open, whatever EN does. Just after power-up the detector can pass EN
+for a while, and the ring then runs untrimmed until the pin settles. The detector's gate adds
+about 0.2 ns to the enable and 0.2 uA to the supply current.
 
 3.3 Trim procedure
 ~~~~~~~~~~~~~~~~~~
@@ -202,6 +212,7 @@ the single crossing run under the corner of its process. At ff_hot the lsb run r
 from a second run of 16 ns from 10 ns where its window from 6 ns fails the 1 MHz halves
 check (``doc/failures/bench-lsb-ff-hot-drift.rst``), and in the CI run that was codes 25 to
 31. With IREF open the ring's swing stayed under 1e-5 mV at every locked corner (bench noref).
+The noref runs start from the operating point with the supply settled.
 
 4.1 Runs behind the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~

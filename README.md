@@ -1,6 +1,6 @@
 # figring
 
-figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Near the top of V_CTL a top-end pull sinks current from the header gate, progressively and with no switch in its path, which carries the slow corner to the top of the range on a continuous tuning curve. A detector passes EN to the blocks only while the reference current flows, so that the ring never runs untrimmed.
+figring is a trimmed current-fed ring VCO hard macro for IHP SG13G2, built from sg13_lv devices for a 1.14 to 1.26 V supply over -40 to 105 C. It tunes from 3.1 to 5.1 GHz with V_CTL, and a 6-bit trim DAC, set once at 25 C, holds a 500 MHz FM-UWB band at 4.0 GHz across supply and temperature. The ring's three inverters run from one rail that a single PMOS header feeds with the bias current. That current is the sum of I_CTL, set by V_CTL through a triode NMOS whose drain voltage comes from the reference current, and the trim current, a multiple of a unit derived from the 10 uA reference. The trim therefore cancels the process spread of the ring and of I_CTL without adding a threshold-dependent drift of its own. Near the top of V_CTL a top-end pull sinks current from the header gate, progressively and with no switch in its path, which carries the slow corner to the top of the range on a continuous tuning curve. A detector passes EN to the blocks only while the reference current flows, so that once the supply has settled the ring does not run untrimmed.
 
 The ring and the DAC's unit array are drawn as one core cell, which passes the kit's DRC and LVS, and every row of the specification runs on its extracted netlist with the other blocks as schematics. Rows still missed are listed in `signoff/pending` with their figures and reasons.
 
@@ -48,10 +48,10 @@ The table gives each row of the specification with its worst figure from that ru
 | band_low | at most 3.75 GHz | 3.699 GHz | ss, 105 C, 1.26 V, code 50 | met |
 | band_high | at least 4.25 GHz | 4.632 GHz | ff, 105 C, 1.26 V, code 8 | met |
 | trim_centre | 3.975 to 4.025 GHz | 3.994 GHz (code 26) | tt | met |
-| lsb_step | at most 60 MHz | 43.5 MHz | ff_hot | met |
-| lsb_monotonic | at least 0 MHz | 13.1 MHz | ss_cold | met |
-| lsb_step_mismatch | at most 60 MHz | 37.6 MHz | tt, sample 1 | met |
-| lsb_monotonic_mismatch | at least 0 MHz | 20.9 MHz | tt, sample 10 | met |
+| lsb_step | at most 60 MHz | 43.5 MHz | ff_hot, V_CTL 0.8 V | met |
+| lsb_monotonic | at least 0 MHz | 13.1 MHz | ss_cold, V_CTL 0.8 V | met |
+| lsb_step_mismatch | at most 60 MHz | 37.6 MHz | tt, sample 1, V_CTL 0.8 V | met |
+| lsb_monotonic_mismatch | at least 0 MHz | 20.9 MHz | tt, sample 10, V_CTL 0.8 V | met |
 | pout_min | at least -24 dBm | -21.42 dBm | ss_cold | met |
 | pout_max | at most -14.3 dBm | -17.24 dBm | ff_hot | met |
 | h2_rejection | at least 8 dB | 24.9 dB | ss_cold | met |
