@@ -125,3 +125,21 @@ There the pair's output OUTA carries tens of nanoamperes and creeps for about 20
 A lab run at tt, 105 C, 1.14 V, code 26 and V_CTL 0.97 V, 400 ns long, settled within 1% in 19.3 ns, and its frequency rose 2.3 MHz from the window of 150 to 200 ns to that of 350 to 400 ns.
 The first pull drifts in the same way: the lab scan of section 1 gave 1.0 to 1.9 MHz between the halves of 150 to 200 ns at tt, 105 C from V_CTL 1.00 to 1.03 V (1.14 V) and 1.05 to 1.10 V (1.26 V).
 These runs stay listed in ``signoff/pending`` as settle-scan-hot-drift.
+
+5. Open: the ramp's dip at the onset
+------------------------------------
+
+The fix costs the band bench's monotonic reading at the onset.
+``signoff sim`` of the band bench on the extracted core at -40 C and 1.14 V read a smallest local gain of -0.62 GHz/V at tt, code 26, V_CTL 1.053 V and -0.57 GHz/V at ss, code 50, V_CTL 1.03 V, against at least 0.31 GHz/V with the first pull.
+The all-schematic run gave -0.60 and -0.51 GHz/V at the same points.
+
+A lab copy of the tt ramp, with VBP, PCOPY and OUTA saved, ran once with each pull.
+Below the onset the pair's output OUTA carries nanoamperes and lags the ramp of 2.5 mV/ns by about 60 mV of V_CTL with either pull.
+With the present pull PCOPY then stays near VSS until V_CTL 1.046 V and rises 0.3 V in 5 ns, while with the first pull it rises over 15 ns.
+Over that edge the frequency fell 6.7 MHz, from 4.623 to 4.617 GHz between V_CTL 1.048 and 1.056 V, above the band, and the header gate's mean over each nanosecond rose by about 1 mV.
+The edge reaches VBP through the pull's gate-drain capacitance.
+
+The settled curve has no dip.
+The settled finals of ``make settle-scan`` rise at every 10 mV step at both points, and a DC sweep of the schematic macro at tt, -40 C, 1.14 V, code 26 lowered VBP at every 1 mV step from V_CTL 0.9 to 1.1 V, with under 0.03 mV between the up and down sweeps.
+A standing current in the OUTA diode, which would keep OUTA off nanoamperes below the onset, is the candidate fix and has not been tried.
+The row stays listed in ``signoff/pending``.
