@@ -210,8 +210,8 @@ The trimmed centre is judged at tt alone. The trim codes at 25 C and 1.2 V were 
 at tt, ss_cold and ff_hot in the CI run. At the two crossings of output power the cells give
 the single crossing run under the corner of its process. At ff_hot the lsb run reads a code
 from a second run of 16 ns from 10 ns where its window from 6 ns fails the 1 MHz halves
-check (``doc/failures/bench-lsb-ff-hot-drift.rst``), and in the CI run that was codes 25 to
-31. With IREF open the ring's swing stayed under 1e-5 mV at every locked corner (bench noref).
+check (``doc/failures/bench-lsb-ff-hot-drift.rst``), and in the CI run that was codes 27 to
+32. With IREF open the ring's swing stayed under 1e-5 mV at every locked corner (bench noref).
 The noref runs start from the operating point with the supply settled.
 
 4.1 Runs behind the table
@@ -219,13 +219,10 @@ The noref runs start from the operating point with the supply settled.
 
 The extracted figures come from the clean-clone CI run named in the README. The schematic
 figures come from ``signoff sim signoff/figring.toml lsb band trimmed startup pushing range model
-osc noref standby --schematic --samples 0 -j 8`` at commit b3a04aa, which took 33 minutes on 8
-cores. That run drew no mismatch sample, so the two mismatch rows have no schematic figure.
-Its pushing bench failed the operating point of its run at ss, -40 C, 1.26 V, code 49
-(``doc/failures/bench-schematic-op-nan.rst``). The row was then not measured, so its values
-leave supply pushing out at every corner, although the bench's logs give 1.92 GHz/V at tt and
-1.35 GHz/V at ff_hot. The table is written by ``figring/datasheet.py`` from the values that both runs leave beside
-their tables.
+osc noref standby --schematic --samples 0 -j 5`` on the cells of commit cc84a63, which ran on
+2026-12-25 from 23:17 UTC for 47 minutes beside three block decks. That run drew no mismatch
+sample, so the two mismatch rows have no schematic figure. The table is written by
+``figring/datasheet.py`` from the values that both runs leave beside their tables.
 
 
 4.2 Plots
@@ -320,19 +317,19 @@ gives the figures of the CI run named in the README, on the extracted core.
      - freq_error_pct
      - Limit
    * - tt
-     - 4.1759 GHz
-     - 4.1736 GHz
-     - 0.056%
+     - 4.1753 GHz
+     - 4.1731 GHz
+     - 0.053%
      - at most 3%
    * - ss_cold
-     - 3.4439 GHz
-     - 3.4405 GHz
-     - 0.097%
+     - 3.4458 GHz
+     - 3.4406 GHz
+     - 0.153%
      - at most 3%
    * - ff_hot
-     - 4.9334 GHz
-     - 4.9470 GHz
-     - 0.276%
+     - 4.8825 GHz
+     - 4.9008 GHz
+     - 0.372%
      - at most 3%
 
 The plot below sets the model from the block runs of ``make records`` against the lsb bench's
@@ -357,7 +354,7 @@ units each make noise in the run. The estimate leaves out the ring's own inverte
 is no quieter than it.
 
 The estimate at each corner of the CI run is given below. At ss_cold no code reaches 4.0 GHz
-at -40 C and 1.14 V, so its point is code 63 at 3.983 GHz by the model.
+at -40 C and 1.14 V, so its point is code 63 at 3.986 GHz by the model.
 
 .. list-table::
    :header-rows: 1
@@ -370,27 +367,27 @@ at -40 C and 1.14 V, so its point is code 63 at 3.983 GHz by the model.
      - L(1 MHz), estimate
    * - tt
      - 26
-     - 0.0575 GHz/uA
+     - 0.0572 GHz/uA
      - 15.28 pA/sqrt(Hz)
      - 44%
-     - -64.1 dBc/Hz
+     - -64.2 dBc/Hz
    * - ss_cold
      - 63
-     - 0.0253 GHz/uA
+     - 0.0255 GHz/uA
      - 16.78 pA/sqrt(Hz)
      - 51%
-     - -70.5 dBc/Hz
+     - -70.4 dBc/Hz
    * - ff_hot
-     - 8
-     - 0.0767 GHz/uA
-     - 13.76 pA/sqrt(Hz)
-     - 35%
-     - -62.5 dBc/Hz
+     - 9
+     - 0.0764 GHz/uA
+     - 13.66 pA/sqrt(Hz)
+     - 36%
+     - -62.6 dBc/Hz
 
 The VBP diode gives the largest share at every corner (16 to 25%). The control current's PMOS
 diode, the NMOS mirror into the VBP diode, the ISUM diode and a DAC reference unit of the
-merged array follow, in an order that changes with the corner. The stretch row's -80 dBc/Hz is missed by 10 to 18 dB
-(``doc/failures/model-phase-noise.rst``).
+merged array follow, in an order that changes with the corner. The stretch row's -80 dBc/Hz is
+missed by 10 to 18 dB (``doc/failures/model-phase-noise.rst``).
 
 6.4 Trim yield and tuning from the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -446,22 +443,28 @@ artefact of the gate law. No separate run has checked that.
 The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
-- The phase-noise estimate (stretch) is -64.1, -70.5 and -62.5 dBc/Hz at tt, ss_cold and ff_hot against -80 dBc/Hz
-  (``doc/failures/model-phase-noise.rst``).
+- The phase-noise estimate (stretch) is -64.2, -70.4 and -62.6 dBc/Hz at tt, ss_cold and
+  ff_hot against -80 dBc/Hz (``doc/failures/model-phase-noise.rst``).
 - The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
-  to 54.3 GHz/V at ff, 105 C, and 50 GHz/V above the band, up to 207.7 GHz/V at ff, -40 C, from
-  the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp reads the pull
-  late, so these figures are low near the top of V_CTL.
-- Standby current is 59.4 to 67.7 uA against the 60 uA design budget, because the DAC and the
+  to 127.2 GHz/V at tt, 105 C, and 50 GHz/V above the band, up to 237.1 GHz/V at ff, -40 C,
+  from the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp of
+  2.5 mV/ns lags the pull, so these figures are read from a curve behind the settled one.
+- The ramp's local gain falls below zero at the pull's onset at -40 C and 1.14 V, to
+  -0.62 GHz/V at tt (code 26, V_CTL 1.053 V) and -0.57 GHz/V at ss (code 50, V_CTL 1.03 V),
+  above the band. The settled curve rises at every step there, in ``make settle-scan`` and in
+  a DC sweep of the macro. The dip is the pull mirror's fast edge after it has lagged the
+  ramp (``doc/failures/bias-pull-onset-settling.rst``).
+- Standby current is 59.4 to 67.2 uA against the 60 uA design budget, because the DAC and the
   floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).
   The standby split deck (``make standby-split``, schematic) gives about 50 uA to the core's
   units and the reference diode, 8.5 to 9.8 uA to the bias generator's floor, and up to 5.7 uA
   to the driver at ff_hot.
 - The planted fault on the detector's output NMOS is not counted as caught. It stops the ring
-  at tt, so the model bench gives no value there, although it misses by 80.4 and 240.0% at
-  ss_cold and ff_hot. The fault on RING's wire load is caught at all three corners.
-- Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt (1.94 GHz/V)
-  and ff_hot (1.38 GHz/V).
+  at tt and leaves too few cycles in the model bench's window at ff_hot, so those corners give
+  no value, although it misses by 80.5% at ss_cold. The fault on RING's wire load is caught at
+  all three corners.
+- Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt
+  (1.94 GHz/V) and ff_hot (1.33 GHz/V).
 
 The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
 at low supply, slow and cold at high supply, passives against transistors) are recorded in
@@ -473,6 +476,5 @@ top-end pull's resistor-set offsets hold it off there. In ten mismatch samples a
 Some runs have not been made. The model bench has not run at the crossed corners or in
 mismatch samples, and the model's trim yield draws the DAC's units alone, not the bias
 generator's devices. The phase-noise estimate leaves out the ring's own inverters. On the
-all-schematic macro no mismatch sample ran, and supply pushing at ss_cold was not measured
-because its operating point failed. The bias generator and the driver are not drawn, so
+all-schematic macro no mismatch sample ran. The bias generator and the driver are not drawn, so
 their wire loads are estimates.

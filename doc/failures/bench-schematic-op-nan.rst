@@ -7,4 +7,7 @@ Every node but the board's sources went to NaN, and ngspice stopped with "timest
 The same bench on the extracted core at ss_cold ran in the clean-clone CI run at 2563ce6, the first after the rshunt option went into benches/macro.spice (doc/failures/bench-merged-op.rst).
 
 The schematic core merges 88 parallel devices where the extracted one merges 117, so the matrix differs, and the held ring's metastable operating point is again reached or missed by small changes of it.
-No fix has been tried yet. The case stays listed in signoff/pending as schematic-pushing-op, and the datasheet's schematic column gives no pushing figure at ss_cold.
+No fix was made.
+The next all-schematic run, on the cells of commit cc84a63 with the pull mirror of doc/failures/bias-pull-onset-settling.rst, ran the same case (code 49 at ss, -40 C, 1.26 V) through its operating point and gave 3.22 GHz/V at ss_cold.
+The failure did not come back in that run, and the case is no longer listed.
+A later change of the matrix may bring it back.
