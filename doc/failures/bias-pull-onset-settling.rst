@@ -141,5 +141,7 @@ The edge reaches VBP through the pull's gate-drain capacitance.
 
 The settled curve has no dip.
 The settled finals of ``make settle-scan`` rise at every 10 mV step at both points, and a DC sweep of the schematic macro at tt, -40 C, 1.14 V, code 26 lowered VBP at every 1 mV step from V_CTL 0.9 to 1.1 V, with under 0.03 mV between the up and down sweeps.
-A standing current in the OUTA diode, which would keep OUTA off nanoamperes below the onset, is the candidate fix and has not been tried.
-The row stays listed in ``signoff/pending``.
+A standing current in the OUTA diode, which keeps OUTA off nanoamperes below the onset, is the candidate fix.
+A lab probe of it ran the same tt ramp once with two ideal sources added to the bias generator, 0.1 uA out of OUTA and 0.53 uA, the copy's share of it, out of PCOPY.
+OUTA then followed the ramp within about 10 mV of its DC value, the frequency rose at every 10 mV step, and the smallest gain over 10 mV of V_CTL was 2.0 GHz/V against -0.68 GHz/V without the sources, with the largest at 76.6 against 124.3 GHz/V.
+No circuit for those currents has been drawn or run yet, so the row stays listed in ``signoff/pending``.
