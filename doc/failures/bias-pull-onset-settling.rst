@@ -133,7 +133,7 @@ The fix costs the band bench's monotonic reading at the onset.
 ``signoff sim`` of the band bench on the extracted core at -40 C and 1.14 V read a smallest local gain of -0.62 GHz/V at tt, code 26, V_CTL 1.053 V and -0.57 GHz/V at ss, code 50, V_CTL 1.03 V, against at least 0.31 GHz/V with the first pull.
 The all-schematic run gave -0.60 and -0.51 GHz/V at the same points.
 
-A lab copy of the tt ramp, with VBP, PCOPY and OUTA saved, ran once with each pull.
+A lab copy of the all-schematic run's ramp at tt, -40 C, 1.14 V, code 27, with VBP, PCOPY and OUTA saved, ran once with each pull.
 Below the onset the pair's output OUTA carries nanoamperes and lags the ramp of 2.5 mV/ns by about 60 mV of V_CTL with either pull.
 With the present pull PCOPY then stays near VSS until V_CTL 1.046 V and rises 0.3 V in 5 ns, while with the first pull it rises over 15 ns.
 Over that edge the frequency fell 6.7 MHz, from 4.623 to 4.617 GHz between V_CTL 1.048 and 1.056 V, above the band, and the header gate's mean over each nanosecond rose by about 1 mV.
