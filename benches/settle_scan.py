@@ -111,6 +111,9 @@ def run(jobs):
     for process in PROCESSES:
         for point in POINTS:
             window = onset_window(process, point)
+            folder = OUT / "runs" / point_name(process, point)
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "window.txt").write_text("\n".join(f"{value:g}" for value in window) + "\n")
             print(f"{point_name(process, point)}: V_CTL {window[0]:g} to {window[-1]:g} V, {len(window)} runs", flush=True)
             for part, start in enumerate(range(0, len(window), PART)):
                 todo.append((process, point, part, window[start:start + PART]))
@@ -118,24 +121,29 @@ def run(jobs):
         list(pool.map(scan_part, todo))
 
 
-FIGURE = re.compile(rf"^\s*(settle_ns|final_ghz)\s*=\s*({spice.NUMBER})\s*$", re.MULTILINE)
 SETTING = re.compile(r"vctl_([0-9.]+)")
+
+
+def folder_vctl(folder):
+    """The V_CTL that a startup run's folder names."""
+    match = SETTING.search(folder.name)
+    if not match:
+        raise ValueError(f"the run folder {folder} does not name its V_CTL")
+    return float(match[1])
 
 
 def read_run(folder):
     """(vctl, settle_ns, final_ghz, error) of one startup run's folder."""
-    match = SETTING.search(folder.name)
-    if not match:
-        raise ValueError(f"the run folder {folder} does not name its V_CTL")
+    vctl = folder_vctl(folder)
     log = folder / "command.log"
     if not log.exists():
-        return float(match[1]), None, None, "no command log"
+        return vctl, None, None, "no command log"
     text = log.read_text()
-    figures = dict((name, float(value)) for name, value in FIGURE.findall(text))
-    errors = [line.strip() for line in text.split("\n") if line.strip().startswith("Error")]
+    figures = spice.values(text)
+    errors = spice.errors(text)
     if "settle_ns" not in figures:
-        return float(match[1]), None, None, errors[0] if errors else "no settle_ns printed"
-    return float(match[1]), figures["settle_ns"], figures.get("final_ghz"), None
+        return vctl, None, None, errors[0] if errors else "no settle_ns printed"
+    return vctl, figures["settle_ns"], figures.get("final_ghz"), None
 
 
 def report():
@@ -147,13 +155,19 @@ def report():
     for process, (corner, code) in PROCESSES.items():
         for point in POINTS:
             name = point_name(process, point)
-            folders = sorted((OUT / "runs" / name).glob("part*/spec/startup/*vctl_*"),
-                             key=lambda folder: float(SETTING.search(folder.name)[1]))
-            if not folders:
-                raise SystemExit(f"Error: no startup runs for {name}; run '{GENERATOR} run' first")
+            window = OUT / "runs" / name / "window.txt"
+            if not window.exists():
+                raise SystemExit(f"Error: no window for {name}; run '{GENERATOR} run' first")
+            expected = [float(value) for value in window.read_text().split()]
+            runs = {folder_vctl(folder): folder
+                    for folder in (OUT / "runs" / name).glob("part*/spec/startup/*vctl_*")}
             lines.append(f"{name} (corner {corner}, code {code})")
-            for folder in folders:
-                vctl, settle, final, error = read_run(folder)
+            for vctl in sorted(set(expected) | set(runs)):
+                if vctl not in runs:
+                    misses += 1
+                    lines.append(f"  V_CTL {vctl:.3f} V  no figure: no startup run folder")
+                    continue
+                vctl, settle, final, error = read_run(runs[vctl])
                 if settle is None:
                     misses += 1
                     lines.append(f"  V_CTL {vctl:.3f} V  no figure: {error}")

@@ -49,3 +49,27 @@ def test_a_folder_without_its_vctl_is_refused(tmp_path):
     folder = run_folder(tmp_path, "tt_code_26.0_temp_25.0", "settle_ns = 12\n")
     with pytest.raises(ValueError):
         settle_scan.read_run(folder)
+
+
+def test_a_window_setting_without_its_run_is_a_miss(tmp_path, monkeypatch):
+    monkeypatch.setattr(settle_scan, "OUT", tmp_path)
+    monkeypatch.setattr(settle_scan, "RECORD", tmp_path / "record.txt")
+    monkeypatch.setattr(settle_scan, "PROCESSES", {"tt": ("tt", 26)})
+    monkeypatch.setattr(settle_scan, "POINTS", [(-40.0, 1.14)])
+    point = tmp_path / "runs" / "tt_-40C_1.14V"
+    run_folder(point / "part0" / "spec" / "startup", "tt_code_26_temp_-40_vctl_1_vdd_1.14",
+               "final_ghz = 4.5649\nsettle_ns = 11.6\n")
+    (point / "window.txt").write_text("1\n1.01\n")
+    settle_scan.report()
+    record = (tmp_path / "record.txt").read_text()
+    assert "V_CTL 1.000 V  settle   11.6 ns" in record
+    assert "V_CTL 1.010 V  no figure: no startup run folder" in record
+    assert "1 runs missed or gave no figure" in record
+
+
+def test_a_point_without_its_window_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(settle_scan, "OUT", tmp_path)
+    monkeypatch.setattr(settle_scan, "PROCESSES", {"tt": ("tt", 26)})
+    monkeypatch.setattr(settle_scan, "POINTS", [(-40.0, 1.14)])
+    with pytest.raises(SystemExit):
+        settle_scan.report()
