@@ -10,7 +10,7 @@
 
 Each process runs at its trimmed code with its locked passives, at the four corners of
 -40 and 105 C with 1.14 and 1.26 V. A DC sweep of the schematic macro finds where the
-pull's mirror node PCOPY rises through its onset, and the startup bench then runs there
+pull's mirror node PCOPY rises from its resting level through its onset, and the startup bench then runs there
 in steps of 10 mV of V_CTL through signoff sim, on the extracted core.
 """
 
@@ -41,8 +41,8 @@ LIMIT_NS   = 100.0
 # PCOPY from 20 mV, where the pull's current is still negligible, to 450 mV,
 # where the pull has taken the header gate well down, plus one step each side.
 STEP       = 0.01
-PCOPY_LOW  = 0.02
-PCOPY_HIGH = 0.45
+PCOPY_LOW  = 0.02       # V above PCOPY's level at the sweep's first V_CTL
+PCOPY_HIGH = 0.45       # V
 PART       = 3          # runs a signoff sim call, so that the calls share the cores
 CELLS      = ["figring_core", "figring_dac", "figring_bias", "figring_driver", "figring_detect"]
 
@@ -80,10 +80,19 @@ wrdata onset.txt v(xdut.xbias.pcopy)
     data = np.loadtxt(folder / "onset.txt", ndmin=2)
     if data.shape[0] < 2 or data.shape[1] < 2:
         raise spice.SimulationError(f"{folder / 'onset.txt'} holds no sweep")
-    vctl, pcopy = data[:, 0], data[:, 1]
-    inside = np.flatnonzero((pcopy >= PCOPY_LOW) & (pcopy <= PCOPY_HIGH))
+    return onset_values(data[:, 0], data[:, 1])
+
+
+def onset_values(vctl, pcopy):
+    """The swept V_CTL values where PCOPY rises from its resting level to PCOPY_HIGH, one more each side.
+
+    The resting level is PCOPY at the sweep's first V_CTL, where the pull is off. The
+    standing sink below the copy holds PCOPY some tens of millivolts above VSS there.
+    """
+    rise = pcopy - pcopy[0]
+    inside = np.flatnonzero((rise >= PCOPY_LOW) & (pcopy <= PCOPY_HIGH))
     if inside.size == 0:
-        rising = np.flatnonzero(pcopy >= PCOPY_LOW)
+        rising = np.flatnonzero(rise >= PCOPY_LOW)
         if rising.size == 0:
             return [round(float(vctl[-1]), 3)]
         inside = rising[:1]

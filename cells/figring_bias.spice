@@ -144,7 +144,7 @@ XMPAIRB     VDD    KNEE   SRCB   VSS  sg13_lv_nmos  w=2u   l=0.5u   ng=1
 * gate-drain capacitance.
 * The pull device is kept narrow, because a wide one leaks microamperes at
 * ff and 105 C with its gate at VSS, which lowers VBP at the bottom of V_CTL.
-* The bleeder holds its gate at VSS there, because the leakage of the copy
+* The bleeder holds its gate near VSS there, because the leakage of the copy
 * alone left that node settling for microseconds.
 XMLOADA     OUTA   OUTA   VDD    VDD  sg13_lv_pmos  w=3u   l=0.3u   ng=1    $ wide, OUTA stays above the tail at 1.1 V
 XMLOADC     COPYX  OUTA   VDD    VDD  sg13_lv_pmos  w=16u  l=0.3u   ng=4
@@ -152,5 +152,20 @@ XMCOPYCAS   PCOPY  VSS    COPYX  VDD  sg13_lv_pmos  w=16u  l=0.13u  ng=4    $ ga
 XMPULLD     PCOPY  PCOPY  VSS    VSS  sg13_lv_nmos  w=0.71u l=0.25u ng=1
 XRBLEED     PCOPY  VSS    VSS  rhigh  w=0.5u  l=55u                       $ 180 kohm
 XMPULL      VBP    PCOPY  VSS    VSS  sg13_lv_nmos  w=18u  l=0.25u  ng=9
+
+* standing current
+* Below the pull's onset the pair's output carries nanoamperes and lags a
+* fast V_CTL ramp by about 60 mV, so PCOPY then catches up in one edge that
+* kicks VBP up through the pull's gate-drain capacitance, and the frequency
+* dips while V_CTL rises. A sink on the ISUM gate keeps about 0.2 uA in the
+* output diode at every V_CTL, and a second sink takes its copy out again
+* at COPYX, which sits 0.2 to 0.4 V above VSS. Keep the second sink larger
+* than the copy. COPYX then rests where the copy's drain conductance makes
+* up the difference, and PCOPY rests near VSS. A sink smaller than the copy
+* sent the remainder into the bleeder, and the pull's leakage at ff and
+* 105 C with its gate 50 mV up slowed the settling at the bottom of V_CTL
+* to 91 ns. Both sinks follow ISUM, so they stop while disabled.
+XMSTANDA    OUTA   ISUM   VSS    VSS  sg13_lv_nmos  w=0.15u l=4u   ng=1    $ 0.2 uA at tt and 25 C
+XMSTANDP    COPYX  ISUM   VSS    VSS  sg13_lv_nmos  w=0.9u  l=4u   ng=6    $ six units against the copy's 5.3
 
 .ends figring_bias

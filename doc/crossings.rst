@@ -83,16 +83,17 @@ The deck ``benches/blocks/core_bias.sp`` runs the core and the bias generator wi
 current source in place of the DAC's steering, at three settings. The main setting is code 32
 at V_CTL 0.8 V, the low setting code 0 at 0.5 V and the high setting code 63 at 1.1 V. The bias
 generator of these runs has the pull mirror of ``doc/failures/bias-pull-onset-settling.rst``
-(copy ratio 5.3, 0.25 um pull, cascoded copy), with the reference detector's enable and the
-8u/1u drain reference sinks. Each crossing ran once, three at a time beside a ``signoff sim``
-run of five threads, on 2026-12-25, ss_hot, ff_cold and ff_hot_low from 23:11 UTC and the
-others from 23:25 UTC, with
+(copy ratio 5.3, 0.25 um pull, cascoded copy) with the standing current of section 6 of that
+note, the reference detector's enable and the 8u/1u drain reference sinks. Each crossing ran
+once on 2026-12-26, ff_wcs and ff_hot_low from 05:27 UTC beside two lab ramps, ss_hot,
+ff_cold and ss_cold_high from 05:37 UTC and ss_bcs from 05:48 UTC, beside a ``signoff sim``
+run of five threads and the settle scan's four, with
 
 .. code-block:: none
 
    python3 -m figring.spice benches/blocks/core_bias.sp --corner NAME
 
-The earlier runs of this deck, on the first pull mirror and on the bypass comparator, are no
+The earlier runs of this deck, on the earlier pull mirrors and on the bypass comparator, are no
 longer given here.
 
 2.2 Frequency
@@ -115,53 +116,53 @@ the high setting's window.
      - High, at least 5.1 GHz
      - High, halves
    * - ss_hot
-     - 3.487 GHz
+     - 3.489 GHz
      - 1.853 GHz
      - met
-     - 5.163 GHz
+     - 5.153 GHz
      - met
      - 0.03 MHz
    * - ff_cold
      - 5.023 GHz
      - 2.455 GHz
      - met
-     - 6.815 GHz
+     - 6.884 GHz
      - met
-     - 13.29 MHz
+     - 4.62 MHz
    * - ff_hot_low
-     - 4.548 GHz
-     - 2.693 GHz
+     - 4.550 GHz
+     - 2.697 GHz
      - met
-     - 7.689 GHz
+     - 7.654 GHz
      - met
-     - 0.00 MHz
+     - 0.07 MHz
    * - ss_cold_high
-     - 3.757 GHz
+     - 3.760 GHz
      - 1.581 GHz
      - met
-     - 6.281 GHz
+     - 6.237 GHz
      - met
-     - 11.10 MHz
+     - 8.61 MHz
    * - ss_bcs
-     - 3.470 GHz
+     - 3.473 GHz
      - 1.523 GHz
      - met
-     - 5.188 GHz
+     - 5.154 GHz
      - met
-     - 0.03 MHz
+     - 0.07 MHz
    * - ff_wcs
-     - 4.771 GHz
-     - 2.776 GHz
+     - 4.773 GHz
+     - 2.785 GHz
      - met
-     - 8.769 GHz
+     - 8.758 GHz
      - met
-     - 0.19 MHz
+     - 0.00 MHz
 
 The main and low windows' halves agreed within 0.1 MHz. The high setting's window, from 55 to
-60 ns, is still moving at ss_cold_high (11.1 MHz between its halves) and at ff_cold
-(13.3 MHz), so its figure there is not the settled frequency. The deck prints the halves and
-does not check them. At ss_bcs the high setting gives 5.188 GHz, against 5.206 GHz with the
-first pull mirror in the batch of 2026-12-25 from 01:35 UTC.
+60 ns, is still moving at ss_cold_high (8.6 MHz between its halves) and at ff_cold
+(4.6 MHz), so its figure there is not the settled frequency. The deck prints the halves and
+does not check them. At ss_bcs the high setting gives 5.154 GHz, against 5.188 GHz in this
+deck's run on the same mirror without the standing current (2026-12-25 from 23:25 UTC).
 
 2.3 Currents and settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -179,35 +180,35 @@ the pull. The DAC unit array drew 47.4 to 47.7 uA from the core's supply at ever
      - V(ISUM) low, main, high
      - Settling low, main, high
    * - ss_hot
-     - 99, 228, 394 uA
-     - 88.2 uA
+     - 99, 228, 393 uA
+     - 88.6 uA
      - 0.311, 0.364, 0.396 V
-     - 29.9, 14.9, 21.9 ns
+     - 30.8, 15.3, 22.0 ns
    * - ff_cold
-     - 136, 345, 525 uA
-     - 146.6 uA
+     - 136, 345, 532 uA
+     - 149.2 uA
      - 0.325, 0.369, 0.394 V
-     - 23.7, 11.4, 42.7 ns
+     - 23.7, 11.8, 39.9 ns
    * - ff_hot_low
-     - 133, 276, 605 uA
-     - 101.0 uA
+     - 133, 276, 601 uA
+     - 102.3 uA
      - 0.217, 0.265, 0.294 V
-     - 21.3, 16.4, 19.5 ns
+     - 22.4, 16.0, 18.5 ns
    * - ss_cold_high
-     - 91, 267, 529 uA
-     - 113.7 uA
-     - 0.414, 0.461, 0.491 V
-     - 31.5, 15.1, 44.9 ns
+     - 91, 267, 524 uA
+     - 114.9 uA
+     - 0.414, 0.462, 0.491 V
+     - 32.5, 15.8, 44.2 ns
    * - ss_bcs
-     - 86, 238, 404 uA
-     - 108.2 uA
+     - 86, 239, 400 uA
+     - 109.2 uA
      - 0.414, 0.460, 0.488 V
-     - 32.4, 14.6, 25.4 ns
+     - 32.9, 15.1, 25.9 ns
    * - ff_wcs
-     - 140, 299, 752 uA
-     - 107.5 uA
+     - 141, 299, 751 uA
+     - 108.9 uA
      - 0.218, 0.268, 0.297 V
-     - 22.3, 11.9, 31.0 ns
+     - 23.7, 12.3, 28.2 ns
 
 Settling is the time from EN to the last cycle outside 1% of the window's frequency. V(ISUM)
 stays below 0.6 V at every crossing. The settling figures of the high setting at
