@@ -11,13 +11,13 @@ figring crossing runs
 
 Before the corners count as closed, each block's shortest bench runs once outside CI at the
 crossings of process, temperature, supply and passives that the specification's ranges allow.
-This record gives those runs. They were made from 2026-12-23 to 2026-12-25, one ngspice
+This record gives those runs. They were made from 2026-12-23 to 2026-12-26, one ngspice
 thread a run and at most three runs at a time, five in the mismatch run of section 7. The runs
 are records and not sign-off. No ``signoff run`` and no ``.ci/run`` was made for them, and the
 lsb, startup, trimmed, pushing, osc and standby benches were not run at any crossing.
 
-The figures of sections 2 and 5 come from the present cells. Those of sections 6 and 7 come
-from cells whose bias generator had the first pull mirror of
+The figures of sections 2 and 5 come from the present cells (commit 00da417). Those of
+sections 6 and 7 come from cells whose bias generator had the first pull mirror of
 ``doc/failures/bias-pull-onset-settling.rst``, and those of sections 3 and 4 from the cells of
 commit edf4ce9, whose DAC and driver are the present ones. Runs made on earlier cells are named
 where they are used and give no figure in the tables.
@@ -438,9 +438,10 @@ ss_bcs.
 5. Whole-macro range run
 ------------------------
 
-The range bench ran at ss_hot on 2026-12-25, once on the present cells from 20:54 UTC and once
-from 20:40 UTC on a copy of the tree with the first pull mirror of
-``doc/failures/bias-pull-onset-settling.rst`` in the bias generator:
+The range bench ran at ss_hot on 2026-12-25, once from 20:54 UTC on the pull mirror of
+``doc/failures/bias-pull-onset-settling.rst`` before its standing current and once from
+20:40 UTC on a copy of the tree with the first pull mirror of that note in the bias
+generator. It ran again on 2026-12-26 from 06:33 UTC on the present cells (commit 00da417):
 
 .. code-block:: none
 
@@ -460,6 +461,12 @@ Its figures are given below against the limits of the range rows.
    * - present
      - 1.819 GHz
      - met
+     - 5.017 GHz
+     - missed
+     - 0.400 V
+   * - before the standing current
+     - 1.819 GHz
+     - met
      - 5.026 GHz
      - missed
      - 0.400 V
@@ -470,7 +477,7 @@ Its figures are given below against the limits of the range rows.
      - missed
      - 0.400 V
 
-The highest frequency misses its limit by 74 MHz with either mirror. An earlier run of
+The highest frequency misses its limit by 83 MHz on the present cells. An earlier run of
 2026-12-23 gave 5.102 GHz there with the bypass comparator, which held the header gate at VSS
 at V_CTL 1.1 V. The top-end pull lowers the header gate only part of the way at 105 C and
 1.14 V. The miss is listed in ``signoff/pending`` and is not mended yet.
@@ -647,12 +654,12 @@ The points below are open.
 
 - The driver deck's ring stand-in does not follow the crossing's supply.
 - The core and bias deck's high setting is still moving in its window at ss_cold_high and
-  ff_cold, 11.1 and 13.3 MHz between its halves (section 2.2).
+  ff_cold, 8.6 and 4.6 MHz between its halves (section 2.2).
 - The detector deck ran at all six crossings in the batch of 2026-12-25 from 01:35 UTC without
   an ngspice error, and its figures are not entered in this record.
 - The DAC's bit cascodes sit below their saturation voltage at ss_hot (-16 mV) and at
   ff_hot_low (-4 mV), with ISUM pinned at 0.6 V and code 63.
-- The whole-macro range_high figure at ss_hot is 5.026 GHz, 74 MHz below its limit (section 5).
+- The whole-macro range_high figure at ss_hot is 5.017 GHz, 83 MHz below its limit (section 5).
 - Code 0 at ff_wcs, 25 C and 1.2 V gives 3.739 GHz, over the plan's 3.7 GHz.
 - band_high is missed at ss_bcs, 105 C, 1.14 V (4.184 GHz against at least 4.25 GHz), where
   the top-end pull does not engage below V_CTL 1.1 V (section 6).

@@ -121,7 +121,9 @@ range at the slow corner. An NMOS pair compares V_CTL with a knee six sevenths o
 from a replica of the header gate to VDD, and its output reaches a sink on VBP through a
 mirror of gain about 135, whose copy is cascoded. Its tail is a tenth of ISUM less a
 resistor's current, so it pulls hardest where the trim code and the header's gate drive are
-highest. The pull turns on progressively, with no switch in the path.
+highest. The pull turns on progressively, with no switch in the path. Two small sinks on the
+ISUM gate keep about 0.2 uA in the mirror's diode at every V_CTL and take its copy out again
+above the cascode, so that the mirror follows a fast V_CTL below the onset.
 
 The core holds the header (24 fingers of 5 um by 0.3 um), the rail capacitor, the three
 inverters (their PMOS in an n-well tied to the rail), the two hold devices and the DAC's unit
@@ -180,14 +182,11 @@ and the curve steepens towards the top of the range without a step. Its local ga
 points, so a modulation should keep to the lower part of V_CTL there (section 4 gives the
 band bench's figures).
 
-Where the pull begins to conduct, its mirror runs on a fraction of a microampere and sets the
-slowest settling of the macro. ``make settle-scan`` ran the startup bench at the trimmed code
-over that part of V_CTL at each process and the four corners of temperature and supply. The
-117 runs that gave a figure settled within 1% in at most 71.6 ns, the slowest at ss, 105 C,
-1.26 V, code 50 and V_CTL 1.10 V (``doc/records/settle_scan.txt``). Twelve runs at 105 C just
-below the pull's onset gave no figure, because the pull's output there creeps for about
-200 ns and moves the frequency by up to 0.2%, so the final window's halves differ by more than
-1 MHz (``doc/failures/bias-pull-onset-settling.rst``). The
+Where the pull begins to conduct, its mirror sets the slowest settling of the macro.
+``make settle-scan`` ran the startup bench at the trimmed code over that part of V_CTL at each
+process and the four corners of temperature and supply. All 120 runs settled within 1% in at
+most 66.1 ns, the slowest at ss, -40 C, 1.26 V, code 50 and V_CTL 1.09 V
+(``doc/records/settle_scan.txt``, ``doc/failures/bias-pull-onset-settling.rst``). The
 benches read every setting from V_CTL 1.05 V up after 50 ns, and a setting below 1.05 V whose
 window at 14 to 20 ns is not settled runs again and is read after 50 ns
 (``doc/failures/bias-pull-settling.rst``).
@@ -446,14 +445,9 @@ The rows below are missed or were not measured in the CI run, and each stands in
 - The phase-noise estimate (stretch) is -64.2, -70.4 and -62.6 dBc/Hz at tt, ss_cold and
   ff_hot against -80 dBc/Hz (``doc/failures/model-phase-noise.rst``).
 - The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
-  to 127.2 GHz/V at tt, 105 C, and 50 GHz/V above the band, up to 237.1 GHz/V at ff, -40 C,
+  to 53.3 GHz/V at ss, -40 C, and 50 GHz/V above the band, up to 125.6 GHz/V at ff, -40 C,
   from the top-end pull (``doc/failures/bias-pull-gain.rst``). The band bench's ramp of
   2.5 mV/ns lags the pull, so these figures are read from a curve behind the settled one.
-- The ramp's local gain falls below zero at the pull's onset at -40 C and 1.14 V, to
-  -0.62 GHz/V at tt (code 26, V_CTL 1.053 V) and -0.57 GHz/V at ss (code 50, V_CTL 1.03 V),
-  above the band. The settled curve rises at every step there, in ``make settle-scan`` and in
-  a DC sweep of the macro. The dip is the pull mirror's fast edge after it has lagged the
-  ramp (``doc/failures/bias-pull-onset-settling.rst``).
 - Standby current is 59.4 to 67.2 uA against the 60 uA design budget, because the DAC and the
   floor keep their units steered to VSS while EN is low (``doc/failures/dac-standby-cut.rst``).
   The standby split deck (``make standby-split``, schematic) gives about 50 uA to the core's

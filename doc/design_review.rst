@@ -354,8 +354,8 @@ and the run that covers each.
        because the ten lsb runs in mismatch samples keep every unit. Both stay listed.
 
    * - F7
-     - Enable settling at the trimmed code where the pull begins: 137 ns at ss, -40 C,
-       1.26 V, code 50, V_CTL 1.09 V.
+     - Enable settling at the trimmed code at the pull's onset: 137 ns at ss, -40 C,
+       1.26 V, code 50.
      - high
-     - Pull mirror at 2.7 times the current, shorter pull, cascoded copy.
+     - Pull mirror at 2.7 times the current, cascoded copy, standing diode current.
      - Row settle_pull_onset and ``make settle-scan``.

@@ -17,3 +17,7 @@ An ideal current into ISUM stops at 4.84 GHz at ss_cold, code 63, even at 120 uA
 For any exponential pull the gain where the curve leaves the band is about the frequency that the pull still has to add there, divided by the pull's slope voltage (about 26 mV cold), which comes to 8 to 10 GHz/V at ss_cold. A pull that meets the row on a ramp therefore needs its slow node carried at several microamperes from the pull's very start, or a top-end path whose frequency gain does not fall off as the header opens.
 
 The row stays listed with its figures. A pull that adds current to the ring's rail beside the header, rather than lowering the header's gate, acts through the ring's own current gain, about seven times smaller than the header's, and needs RAIL as a port of the drawn core. A 60 um device there, fully on, gave 5.12 GHz at ss_cold, code 63 with the header left at its mirror's gate (lab run, 5 ps).
+
+Later the standing current of ``doc/failures/bias-pull-onset-settling.rst`` (section 6) kept about 0.2 uA in the pull mirror's diode below the onset, which shortens the lag named in the fourth design.
+``signoff sim`` of the band bench on the extracted core at 00da417 then read at most 53.3 GHz/V inside the band (ss, -40 C, 1.14 V, code 50) and 125.6 GHz/V above it (ff, -40 C, 1.14 V, code 8), against 127.2 and 237.1 GHz/V in the clean-clone run at bb14e87.
+Both rows stay missed.
