@@ -218,8 +218,8 @@ The noref runs start from the operating point with the supply settled.
 
 The extracted figures come from the clean-clone CI run named in the README. The schematic
 figures come from ``signoff sim signoff/figring.toml lsb band trimmed startup pushing range model
-osc noref standby --schematic --samples 0 -j 5`` on the cells of commit cc84a63, which ran on
-2026-12-25 from 23:17 UTC for 47 minutes beside three block decks. That run drew no mismatch
+osc noref standby --schematic --samples 0 -j 4`` on the cells of commit 00da417, which ran on
+2026-12-26 from 06:32 UTC for 87 minutes beside the settle scan and the CI run. That run drew no mismatch
 sample, so the two mismatch rows have no schematic figure. The table is written by
 ``figring/datasheet.py`` from the values that both runs leave beside their tables.
 
@@ -316,9 +316,9 @@ gives the figures of the CI run named in the README, on the extracted core.
      - freq_error_pct
      - Limit
    * - tt
-     - 4.1753 GHz
+     - 4.1755 GHz
      - 4.1731 GHz
-     - 0.053%
+     - 0.058%
      - at most 3%
    * - ss_cold
      - 3.4458 GHz
@@ -326,9 +326,9 @@ gives the figures of the CI run named in the README, on the extracted core.
      - 0.153%
      - at most 3%
    * - ff_hot
-     - 4.8825 GHz
-     - 4.9008 GHz
-     - 0.372%
+     - 4.8912 GHz
+     - 4.9091 GHz
+     - 0.364%
      - at most 3%
 
 The plot below sets the model from the block runs of ``make records`` against the lsb bench's
@@ -353,7 +353,7 @@ units each make noise in the run. The estimate leaves out the ring's own inverte
 is no quieter than it.
 
 The estimate at each corner of the CI run is given below. At ss_cold no code reaches 4.0 GHz
-at -40 C and 1.14 V, so its point is code 63 at 3.986 GHz by the model.
+at -40 C and 1.14 V, so its point is code 63 at 3.989 GHz by the model.
 
 .. list-table::
    :header-rows: 1
@@ -366,22 +366,22 @@ at -40 C and 1.14 V, so its point is code 63 at 3.986 GHz by the model.
      - L(1 MHz), estimate
    * - tt
      - 26
-     - 0.0572 GHz/uA
+     - 0.0574 GHz/uA
      - 15.28 pA/sqrt(Hz)
      - 44%
-     - -64.2 dBc/Hz
+     - -64.1 dBc/Hz
    * - ss_cold
      - 63
-     - 0.0255 GHz/uA
+     - 0.0251 GHz/uA
      - 16.78 pA/sqrt(Hz)
      - 51%
-     - -70.4 dBc/Hz
+     - -70.5 dBc/Hz
    * - ff_hot
      - 9
-     - 0.0764 GHz/uA
-     - 13.66 pA/sqrt(Hz)
-     - 36%
-     - -62.6 dBc/Hz
+     - 0.0765 GHz/uA
+     - 13.88 pA/sqrt(Hz)
+     - 35%
+     - -62.5 dBc/Hz
 
 The VBP diode gives the largest share at every corner (16 to 25%). The control current's PMOS
 diode, the NMOS mirror into the VBP diode, the ISUM diode and a DAC reference unit of the
@@ -442,7 +442,7 @@ artefact of the gate law. No separate run has checked that.
 The rows below are missed or were not measured in the CI run, and each stands in
 ``signoff/pending`` with its figure.
 
-- The phase-noise estimate (stretch) is -64.2, -70.4 and -62.6 dBc/Hz at tt, ss_cold and
+- The phase-noise estimate (stretch) is -64.1, -70.5 and -62.5 dBc/Hz at tt, ss_cold and
   ff_hot against -80 dBc/Hz (``doc/failures/model-phase-noise.rst``).
 - The local tuning gain exceeds 10 GHz/V inside 3.6 to 4.4 GHz at the 1.14 V band points, up
   to 53.3 GHz/V at ss, -40 C, and 50 GHz/V above the band, up to 125.6 GHz/V at ff, -40 C,
@@ -454,11 +454,11 @@ The rows below are missed or were not measured in the CI run, and each stands in
   units and the reference diode, 8.5 to 9.8 uA to the bias generator's floor, and up to 5.7 uA
   to the driver at ff_hot.
 - The planted fault on the detector's output NMOS is not counted as caught. It stops the ring
-  at tt and leaves too few cycles in the model bench's window at ff_hot, so those corners give
-  no value, although it misses by 80.5% at ss_cold. The fault on RING's wire load is caught at
+  at tt, so that corner gives no value, although it misses by 80.5% at ss_cold and 246.5% at
+  ff_hot. The fault on RING's wire load is caught at
   all three corners.
 - Supply pushing (stretch) is 3.33 GHz/V at ss_cold against 2 GHz/V. It is met at tt
-  (1.94 GHz/V) and ff_hot (1.33 GHz/V).
+  (1.94 GHz/V) and ff_hot (1.35 GHz/V).
 
 The runs at the crossed corners (slow and fast with the other temperature end, fast and hot
 at low supply, slow and cold at high supply, passives against transistors) are recorded in
