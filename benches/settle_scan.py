@@ -10,8 +10,8 @@
 
 Each process runs at its trimmed code with its locked passives, at the four corners of
 -40 and 105 C with 1.14 and 1.26 V. A DC sweep of the schematic macro finds where the
-pull's mirror node PCOPY rises from its resting level through its onset, and the startup bench then runs there
-in steps of 10 mV of V_CTL through signoff sim, on the extracted core.
+pull's mirror node PCOPY rises from its resting level through its onset, and the startup
+bench then runs there in steps of 10 mV of V_CTL through signoff sim, on the extracted core.
 """
 
 import argparse
@@ -38,8 +38,9 @@ POINTS     = [(-40.0, 1.14), (-40.0, 1.26), (105.0, 1.14), (105.0, 1.26)]
 LIMIT_NS   = 100.0
 
 # onset window
-# PCOPY from 20 mV, where the pull's current is still negligible, to 450 mV,
-# where the pull has taken the header gate well down, plus one step each side.
+# PCOPY from 20 mV above its resting level, where the pull's current is still
+# negligible, to 450 mV, where the pull has taken the header gate well down,
+# plus one step each side.
 STEP       = 0.01
 PCOPY_LOW  = 0.02       # V above PCOPY's level at the sweep's first V_CTL
 PCOPY_HIGH = 0.45       # V
@@ -84,7 +85,7 @@ wrdata onset.txt v(xdut.xbias.pcopy)
 
 
 def onset_values(vctl, pcopy):
-    """The swept V_CTL values where PCOPY rises from its resting level to PCOPY_HIGH, one more each side.
+    """Swept V_CTL values where PCOPY rises from rest to PCOPY_HIGH, one more each side.
 
     The resting level is PCOPY at the sweep's first V_CTL, where the pull is off. The
     standing sink below the copy holds PCOPY some tens of millivolts above VSS there.

@@ -219,8 +219,8 @@ The noref runs start from the operating point with the supply settled.
 The extracted figures come from the clean-clone CI run named in the README. The schematic
 figures come from ``signoff sim signoff/figring.toml lsb band trimmed startup pushing range model
 osc noref standby --schematic --samples 0 -j 4`` on the cells of commit 00da417, which ran on
-2026-12-26 from 06:32 UTC for 87 minutes beside the settle scan and the CI run. That run drew no mismatch
-sample, so the two mismatch rows have no schematic figure. The table is written by
+2026-12-26 from 06:32 UTC for 87 minutes beside the settle scan and the CI run. That run drew
+no mismatch sample, so the two mismatch rows have no schematic figure. The table is written by
 ``figring/datasheet.py`` from the values that both runs leave beside their tables.
 
 

@@ -6,6 +6,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -76,14 +77,14 @@ def test_a_point_without_its_window_is_refused(tmp_path, monkeypatch):
 
 
 def test_the_window_starts_where_pcopy_leaves_its_resting_level():
-    vctl = settle_scan.np.round(settle_scan.np.arange(0.5, 1.101, 0.01), 3)
-    pcopy = settle_scan.np.full(vctl.size, 0.06)
-    pcopy[vctl >= 1.0] = 0.06 + 0.05 * settle_scan.np.arange((vctl >= 1.0).sum())
+    vctl = np.round(np.arange(0.5, 1.101, 0.01), 3)
+    pcopy = np.full(vctl.size, 0.06)
+    pcopy[vctl >= 1.0] = 0.06 + 0.05 * np.arange((vctl >= 1.0).sum())
     window = settle_scan.onset_values(vctl, pcopy)
     assert window == [1.0, 1.01, 1.02, 1.03, 1.04, 1.05, 1.06, 1.07, 1.08]
 
 
 def test_a_pcopy_that_never_rises_gives_the_last_setting():
-    vctl = settle_scan.np.round(settle_scan.np.arange(0.5, 1.101, 0.01), 3)
-    pcopy = settle_scan.np.full(vctl.size, 0.07)
+    vctl = np.round(np.arange(0.5, 1.101, 0.01), 3)
+    pcopy = np.full(vctl.size, 0.07)
     assert settle_scan.onset_values(vctl, pcopy) == [1.1]
